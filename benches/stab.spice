@@ -25,7 +25,7 @@ vinj  FBC FBT dc 0 ac 1
 vhi   HI 0 {vdd}
 xbias VDD VSS IBIAS VBN VBP VCN VCP apatite_bias
 xcore VDD VSS INP FBC VBP P1 P1B P2 P2B DP DM apatite_core
-xfold VDD VSS DP DM O1 VBN VCN VCP P1 P1B P2 P2B apatite_fold
+xfold VDD VSS DP DM O1 VBN VBP VCN VCP P1 P1B P2 P2B apatite_fold
 xcs   VDD VSS O1 VA VBP apatite_cs
 xfb   VDD VSS VA KELV FBT HI HI VSS HI HI HI VSS apatite_fb
 cfb   FBC VSS 20f

@@ -38,14 +38,14 @@ C {devices/lab_pin.sym} 20 0 0 0 {name=l103 sig_type=std_logic lab=VDD}
 T {tail 16 uA, eight unit fingers} 70 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 0 0 0 {name=M2
 L=2
-W=240
-nf=12
+W=480
+nf=24
 mult=1
-ad=34.8
-pd=243.5
-as=40.6
-ps=284.1
-nrd=0.001208 nrs=0.001208
+ad=69.6
+pd=486.96
+as=75.4
+ps=527.54
+nrd=0.000604 nrs=0.000604
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X}
@@ -53,17 +53,17 @@ C {devices/lab_pin.sym} 420 30 0 0 {name=l104 sig_type=std_logic lab=DP}
 C {devices/lab_pin.sym} 380 0 0 1 {name=l105 sig_type=std_logic lab=GA}
 C {devices/lab_pin.sym} 420 -30 0 0 {name=l106 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 420 0 0 0 {name=l107 sig_type=std_logic lab=VDD}
-T {pair, weak inversion, gm over the sinks sets noise} 470 40 0 0 0.2 0.2 {}
+T {pair, weak inversion, 960 um2 for the chopped offset} 470 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 0 0 0 {name=M3
 L=2
-W=240
-nf=12
+W=480
+nf=24
 mult=1
-ad=34.8
-pd=243.5
-as=40.6
-ps=284.1
-nrd=0.001208 nrs=0.001208
+ad=69.6
+pd=486.96
+as=75.4
+ps=527.54
+nrd=0.000604 nrs=0.000604
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X}

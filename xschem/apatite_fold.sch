@@ -13,6 +13,7 @@ C {devices/iopin.sym} -400 80 0 0 {name=p2 lab=DP}
 C {devices/iopin.sym} -400 120 0 0 {name=p3 lab=DM}
 C {devices/opin.sym} -400 160 0 0 {name=p4 lab=O1}
 C {devices/ipin.sym} -400 200 0 0 {name=p5 lab=VBN}
+C {devices/ipin.sym} -400 480 0 0 {name=p12 lab=VBP}
 C {devices/ipin.sym} -400 240 0 0 {name=p6 lab=VCN}
 C {devices/ipin.sym} -400 280 0 0 {name=p7 lab=VCP}
 C {devices/ipin.sym} -400 320 0 0 {name=p8 lab=P1}
