@@ -31,8 +31,8 @@ vp2b P2B 0 {vdd}
 * code 59, TRIM6..TRIM0 = 0111011
 vhi  HI 0 {vdd}
 
-xbias VDD VSS IBIAS VBN VBP VCN VCP apatite_bias
-xamp  VDD VSS INP KELV VA VBN VBP VCN VCP P1 P1B P2 P2B HI HI VSS HI HI HI VSS apatite_amp
+xbias VDD VSS IBIAS VBN VBP VCN apatite_bias
+xamp  VDD VSS INP KELV VA VBN VBP VCN P1 P1B P2 P2B HI HI VSS HI HI HI VSS apatite_amp
 
 * ------------------------------------------------------------------------------
 * Poly resistor check

@@ -23,9 +23,9 @@ rkel  KELV KDRV 1
 vkel  KDRV 0 0.05
 vinj  FBC FBT dc 0 ac 1
 vhi   HI 0 {vdd}
-xbias VDD VSS IBIAS VBN VBP VCN VCP apatite_bias
+xbias VDD VSS IBIAS VBN VBP VCN apatite_bias
 xcore VDD VSS INP FBC VBP P1 P1B P2 P2B DP DM apatite_core
-xfold VDD VSS DP DM O1 VBN VBP VCN VCP P1 P1B P2 P2B apatite_fold
+xfold VDD VSS DP DM O1 VBN VBP VCN P1 P1B P2 P2B apatite_fold
 xcs   VDD VSS O1 VA VBP apatite_cs
 xfb   VDD VSS VA KELV FBT HI HI VSS HI HI HI VSS apatite_fb
 cfb   FBC VSS 20f
@@ -56,7 +56,7 @@ xcs4 NS4 VSS sky130_fd_pr__cap_mim_m3_1 W=44.57 L=44.57 MF=1 m=1
 * The unity-gain loop is closed outside the cell, so it is opened here between
 * OUT and the inverting input VN, with Tian's two injections at that point.
 ibbias  0      BIBIAS 2u
-xbbias  VDD VSS BIBIAS BVBN BVBP BVCN BVCP apatite_bias
+xbbias  VDD VSS BIBIAS BVBN BVBP BVCN apatite_bias
 vbvf    BVF    0 0.5
 xbuf    VDD VSS BVF BOUT BVBN BVBP BVN apatite_buf
 vbinj   BOUT   BVN dc 0 ac 1
@@ -70,10 +70,34 @@ vbkelv  BKELV  0 0
 
 .control
 op
-let lev1 = 1000*(v(xd1.O1) - v(xd1.xfold.X))
-let lev2 = 1000*(v(xd2.O1) - v(xd2.xfold.X))
+let lev1 = 1000*(v(xd1.O1) - v(xd1.xfold.XN))
+let lev2 = 1000*(v(xd2.O1) - v(xd2.xfold.XN))
 let levmax = max(abs(lev1), abs(lev2))
 echo "fold_level_diff_mv = $&levmax"
+
+* unchopped cascodes, smallest drain-source margin over vdsat, both states
+let casc = 10
+foreach state xd1 xd2
+  foreach dev xm7 xm8
+    let margin = @m.{$state}.xfold.{$dev}.msky130_fd_pr__nfet_01v8[vds] - @m.{$state}.xfold.{$dev}.msky130_fd_pr__nfet_01v8[vdsat]
+    let casc = min(casc, margin)
+  end
+  foreach dev xm9 xm10
+    let margin = @m.{$state}.xfold.{$dev}.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.{$state}.xfold.{$dev}.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+    let casc = min(casc, margin)
+  end
+end
+let cascmv = 1000*casc
+echo "cascode_margin_mv = $&cascmv"
+
+* level shift of the diode branch, margin over vdsat
+let shift = @m.xd1.xfold.xm17.msky130_fd_pr__nfet_01v8[vds] - @m.xd1.xfold.xm17.msky130_fd_pr__nfet_01v8[vdsat]
+let shiftmv = 1000*shift
+echo "level_shift_margin_mv = $&shiftmv"
+
+* unchopped input offset, mean of the two chopper states
+let sysuv = 1e6*(v(fbc1) - v(xd1.INP) + v(fbc3) - v(xd2.INP))/2
+echo "stage1_sys_offset_uv = $&sysuv"
 
 ac dec 20 1e-4 1e8
 

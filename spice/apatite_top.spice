@@ -8,12 +8,12 @@
 + TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6
 
 * bias and clocks
-xbias  VDD VSS IBIAS VBN VBP VCN VCP apatite_bias
+xbias  VDD VSS IBIAS VBN VBP VCN apatite_bias
 xclk   VDD VSS CLK P1 P1B P2 P2B apatite_clkgen
 xseq   CLK RST_N S1A S1B S2A S2B D1 D2 VDD VSS apatite_seq
 
 * signal path
-xamp   VDD VSS INP KELV VA VBN VBP VCN VCP P1 P1B P2 P2B
+xamp   VDD VSS INP KELV VA VBN VBP VCN P1 P1B P2 P2B
 +      TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 apatite_amp
 xfilt  VDD VSS VA VF S1A S1B S2A S2B D1 D2 apatite_filt
 xbuf   VDD VSS VF OUT VBN VBP OUT apatite_buf

@@ -13,7 +13,6 @@ C {devices/ipin.sym} -400 80 0 0 {name=p2 lab=IBIAS}
 C {devices/opin.sym} -400 120 0 0 {name=p3 lab=VBN}
 C {devices/opin.sym} -400 160 0 0 {name=p4 lab=VBP}
 C {devices/opin.sym} -400 200 0 0 {name=p5 lab=VCN}
-C {devices/opin.sym} -400 240 0 0 {name=p6 lab=VCP}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1
 L=4
 W=2
@@ -124,52 +123,6 @@ C {devices/lab_pin.sym} -20 320 0 1 {name=l123 sig_type=std_logic lab=NCN}
 C {devices/lab_pin.sym} 20 350 0 0 {name=l124 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 320 0 0 {name=l125 sig_type=std_logic lab=VSS}
 T {replica of the NMOS unit} 70 360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 320 0 0 {name=M6
-L=8
-W=2
-nf=1
-mult=1
-ad=0.58
-pd=4.58
-as=0.58
-ps=4.58
-nrd=0.145 nrs=0.145
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X}
-C {devices/lab_pin.sym} 420 350 0 0 {name=l126 sig_type=std_logic lab=NCP}
-C {devices/lab_pin.sym} 380 320 0 1 {name=l127 sig_type=std_logic lab=NCP}
-C {devices/lab_pin.sym} 420 290 0 0 {name=l128 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 420 320 0 0 {name=l129 sig_type=std_logic lab=VDD}
-T {half of a fold mirror device, same density} 470 360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 800 320 0 0 {name=R3
-W=0.35
-L=175
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 800 290 0 0 {name=l130 sig_type=std_logic lab=NCP}
-C {devices/lab_pin.sym} 800 350 0 0 {name=l131 sig_type=std_logic lab=VCP}
-C {devices/lab_pin.sym} 780 320 0 1 {name=l132 sig_type=std_logic lab=VSS}
-T {about 175 k, 0.35 V of mirror headroom} 870 360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 320 0 0 {name=M7
-L=4
-W=2
-nf=1
-mult=1
-ad=0.58
-pd=4.58
-as=0.58
-ps=4.58
-nrd=0.145 nrs=0.145
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X}
-C {devices/lab_pin.sym} 1220 290 0 0 {name=l133 sig_type=std_logic lab=VCP}
-C {devices/lab_pin.sym} 1180 320 0 1 {name=l134 sig_type=std_logic lab=VBN}
-C {devices/lab_pin.sym} 1220 350 0 0 {name=l135 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1220 320 0 0 {name=l136 sig_type=std_logic lab=VSS}
-T {2 uA for the VCP stack} 1270 360 0 0 0.2 0.2 {}
 C {devices/capa.sym} 1600 320 0 0 {name=C1
 m=1
 value=20f
@@ -194,11 +147,3 @@ device="ceramic capacitor"}
 C {devices/lab_pin.sym} 0 610 0 0 {name=l141 sig_type=std_logic lab=VCN}
 C {devices/lab_pin.sym} 0 670 0 0 {name=l142 sig_type=std_logic lab=VSS}
 T {estimated wire load} 70 680 0 0 0.2 0.2 {}
-C {devices/capa.sym} 400 640 0 0 {name=C4
-m=1
-value=20f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 400 610 0 0 {name=l143 sig_type=std_logic lab=VCP}
-C {devices/lab_pin.sym} 400 670 0 0 {name=l144 sig_type=std_logic lab=VSS}
-T {estimated wire load} 470 680 0 0 0.2 0.2 {}
