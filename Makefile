@@ -11,7 +11,7 @@ CONFIG   := signoff/apatite.toml
 LEAVES   := $(basename $(notdir $(wildcard xschem/apatite_*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice) build/seq/apatite_seq.spice
 
-.PHONY: all netlists test run clean review r1 r2 r7
+.PHONY: all netlists test run clean review r1 r2 r7 layout layout-png
 
 all: run
 
@@ -30,6 +30,21 @@ build/seq/apatite_seq.spice: rtl/apatite_seq.sv scripts/synth_seq.tcl scripts/se
 	@mkdir -p $(@D)
 	yosys -q -l $(@D)/apatite_seq.log -c scripts/synth_seq.tcl -- $(@D)/apatite_seq.v
 	$(PYTHON) scripts/seq_spice.py $(@D)/apatite_seq.v $@
+
+# ------------------------------------------------------------------------------
+# Layout of the input core
+# ------------------------------------------------------------------------------
+
+layout:
+	@mkdir -p build/layout
+	@rm -f build/layout/apatite_core.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc \
+		layout/apatite_core.tcl </dev/null >build/layout/apatite_core.log 2>&1
+	@test -s build/layout/apatite_core.gds || { tail build/layout/apatite_core.log; exit 1; }
+	@grep '^apatite_core ' build/layout/apatite_core.log
+
+layout-png: layout
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/apatite_core.gds doc/apatite_core_layout.png
 
 # ------------------------------------------------------------------------------
 # Main run and tests

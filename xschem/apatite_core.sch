@@ -504,19 +504,3 @@ C {devices/lab_pin.sym} 780 1280 0 1 {name=l205 sig_type=std_logic lab=P2}
 C {devices/lab_pin.sym} 820 1250 0 0 {name=l206 sig_type=std_logic lab=GA}
 C {devices/lab_pin.sym} 820 1280 0 0 {name=l207 sig_type=std_logic lab=VDD}
 T {half-size dummy} 870 1320 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1200 1280 0 0 {name=C1
-m=1
-value=10f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1200 1250 0 0 {name=l208 sig_type=std_logic lab=DP}
-C {devices/lab_pin.sym} 1200 1310 0 0 {name=l209 sig_type=std_logic lab=VSS}
-T {estimated wire load} 1270 1320 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1600 1280 0 0 {name=C2
-m=1
-value=10f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1600 1250 0 0 {name=l210 sig_type=std_logic lab=DM}
-C {devices/lab_pin.sym} 1600 1310 0 0 {name=l211 sig_type=std_logic lab=VSS}
-T {estimated wire load} 1670 1320 0 0 0.2 0.2 {}
