@@ -94,6 +94,19 @@ def offset_uv(t, out, kelv, start, period, count, gain):
     return mean_over_periods(t, out - kelv, start, period, count) / gain * 1e6
 
 
+def stage_offsets(t, kelv, va, vf, out, start, period, count, gain):
+    """Input-referred offsets of the amplifier, the filter and the buffer, in V.
+
+    Each is a difference of means over the same whole periods, so the three
+    add up to the mean of out - kelv over the gain.
+    """
+    if not gain > 0:
+        raise MeasurementError(f"gain must be positive (got {gain})")
+    kelv_mean, va_mean, vf_mean, out_mean = (mean_over_periods(t, wave, start, period, count)
+                                             for wave in (kelv, va, vf, out))
+    return (va_mean - kelv_mean) / gain, (vf_mean - va_mean) / gain, (out_mean - vf_mean) / gain
+
+
 # ------------------------------------------------------------------------------
 # Line fit and reading error
 # ------------------------------------------------------------------------------

@@ -15,7 +15,7 @@ from pathlib import Path
 import numpy as np
 
 from . import MeasurementError
-from .measure import mean_over_periods, reading_error_pct, ripple_pp
+from .measure import mean_over_periods, reading_error_pct, ripple_pp, stage_offsets
 from .trim import gain_of_code
 from .waves import read_wrdata
 
@@ -72,6 +72,9 @@ def need(params, *names):
 # what every whole-circuit deck writes with wrdata, after the time
 COLUMNS = ("time", "v(out)", "v(kelv)", "v(inp)", "v(xtop.va)", "i(vvdd)", "v(xtop.d1)", "v(xtop.s1b)", "v(xtop.s2a)")
 
+# the dc deck adds VF for the offset by stage
+DC_COLUMNS = COLUMNS + ("v(xtop.vf)",)
+
 # the harness releases RST_N at 1.25 periods, so the sequence is checked from period 2
 FIRST_CHECKED = 2
 
@@ -79,9 +82,9 @@ FIRST_CHECKED = 2
 NEXT_STATE = {(0, 0): (0, 1), (0, 1): (1, 1), (1, 1): (1, 0), (1, 0): (0, 0)}
 
 
-def waves(folder, name, end):
+def waves(folder, name, end, columns=COLUMNS):
     data = read_wrdata(Path(folder) / f"{name}.txt")
-    for key in COLUMNS:
+    for key in columns:
         if key not in data:
             raise MeasurementError(f"{name}.txt holds no column {key}")
     if data["time"][-1] < end * (1 - 1e-6):
@@ -168,19 +171,23 @@ def dc(folder):
     offset_start = nsettle * tper
     full_end = (nsettle + noffset + nstep + nread) * tper
     full_start = full_end - nread * tper
-    data = waves(folder, "dc", full_end)
+    data = waves(folder, "dc", full_end, DC_COLUMNS)
     check_sequence(data, tper, FIRST_CHECKED * tper, full_end, "dc")
     time, reading = data["time"], data["v(out)"] - data["v(kelv)"]
 
     check_input(data, offset_start, tper, int(noffset), low * rshunt, "offset window")
     check_input(data, full_start, tper, int(nread), full * rshunt, "full-scale window")
     offset = mean_over_periods(time, reading, offset_start, tper, int(noffset)) / gain_of_code(code)
+    stages = stage_offsets(time, data["v(kelv)"], data["v(xtop.va)"], data["v(xtop.vf)"], data["v(out)"],
+                           offset_start, tper, int(noffset), gain_of_code(code))
     ripple_low = ripple_pp(time, reading, offset_start, tper, int(noffset))
     ripple_full = ripple_pp(time, reading, full_start, tper, int(nread))
     va_ripple = ripple_pp(time, data["v(xtop.va)"], offset_start, tper, int(noffset))
     va_level = mean_over_periods(time, data["v(xtop.va)"], offset_start, tper, int(noffset))
 
     print(f"offset_uv = {offset * 1e6:.3f}")
+    for stage, value in zip(("amp", "filt", "buf"), stages):
+        print(f"offset_{stage}_uv = {value * 1e6:.3f}")
     print(f"ripple_mvpp = {max(ripple_low, ripple_full) * 1e3:.4f}")
     print(f"ripple_zero_mvpp = {ripple_low * 1e3:.4f}")
     print(f"ripple_full_mvpp = {ripple_full * 1e3:.4f}")

@@ -15,7 +15,7 @@
 ishunt 0 shunt pwl(0 {ipt1} {tend1} {ipt1} {tend1+1u} {ipt2})
 vkelv  klo 0 {vkelv}
 
-.save v(out) v(kelv) v(inp) v(xtop.va) i(vvdd) v(xtop.d1) v(xtop.s1b) v(xtop.s2a)
+.save v(out) v(kelv) v(inp) v(xtop.va) i(vvdd) v(xtop.d1) v(xtop.s1b) v(xtop.s2a) v(xtop.vf)
 .tran 200n {tend2}
 
 .control
@@ -23,6 +23,6 @@ set wr_singlescale
 set wr_vecnames
 run
 rusage
-wrdata dc.txt v(out) v(kelv) v(inp) v(xtop.va) i(vvdd) v(xtop.d1) v(xtop.s1b) v(xtop.s2a)
+wrdata dc.txt v(out) v(kelv) v(inp) v(xtop.va) i(vvdd) v(xtop.d1) v(xtop.s1b) v(xtop.s2a) v(xtop.vf)
 .endc
 .end

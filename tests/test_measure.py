@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from apatite import (MeasurementError, fit_line, mean_over_periods, offset_uv,
-                     read_wrdata, reading_error_pct, ripple_pp, worst)
+                     read_wrdata, reading_error_pct, ripple_pp, stage_offsets, worst)
 
 CASES  = Path(__file__).parent / "cases"
 PERIOD = 10e-6
@@ -100,6 +100,32 @@ def test_offset_sign_follows_out_minus_kelv():
     out = kelv - 20 * 15e-6
     assert offset_uv(t, out, kelv, 0.0, PERIOD, 1, 20.0) == pytest.approx(-15.0, abs=1e-9)
     assert offset_uv(t, kelv, out, 0.0, PERIOD, 1, 20.0) == pytest.approx(15.0, abs=1e-9)
+
+
+# ------------------------------------------------------------------------------
+# Offset by stage
+# ------------------------------------------------------------------------------
+
+def test_stage_offsets_known_answer_under_chop_ripple():
+    # VA carries a 20 mVpp chop-rate triangle that the filter removes, so only whole periods give the answer
+    t = np.linspace(0.0, 40e-6, 4001)
+    ripple = 10e-3 * (2 * np.abs(2 * ((t / PERIOD) % 1) - 1) - 1)
+    kelv = np.full_like(t, 0.1)
+    va = kelv + 20 * 30e-6 + ripple
+    vf = kelv + 20 * (30e-6 - 8e-6)
+    out = vf + 20 * 3e-6
+    amp, filt, buf = stage_offsets(t, kelv, va, vf, out, 5.3e-6, PERIOD, 3, 20.0)
+    assert amp == pytest.approx(30e-6, abs=1e-9)
+    assert filt == pytest.approx(-8e-6, abs=1e-9)
+    assert buf == pytest.approx(3e-6, abs=1e-9)
+    assert amp + filt + buf == pytest.approx(offset_uv(t, out, kelv, 5.3e-6, PERIOD, 3, 20.0) * 1e-6, abs=1e-12)
+
+
+def test_stage_offsets_need_a_positive_gain():
+    t = np.array([0.0, 10e-6])
+    level = np.array([0.1, 0.1])
+    with pytest.raises(MeasurementError, match="gain"):
+        stage_offsets(t, level, level, level, level, 0.0, PERIOD, 1, 0.0)
 
 
 # ------------------------------------------------------------------------------

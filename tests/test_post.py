@@ -1,15 +1,20 @@
 # ------------------------------------------------------------------------------
-# test_post.py  Sequence check of the whole-circuit benches
+# test_post.py  Sequence check and dc figures of the whole-circuit benches
 # ------------------------------------------------------------------------------
+
+import re
+import shutil
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from apatite import MeasurementError
-from apatite.post import check_sequence
+from apatite.post import check_sequence, dc
 
+CASES  = Path(__file__).parent / "cases"
 PERIOD = 10e-6
-VDD = 1.8
+VDD    = 1.8
 
 
 def switches(states, points=200):
@@ -52,3 +57,37 @@ def test_a_record_shorter_than_the_check_fails():
     data = switches(GOOD)
     with pytest.raises(MeasurementError, match="does not cover"):
         check_sequence(data, PERIOD, 0.0, 2 * len(GOOD) * PERIOD / 2, "short")
+
+
+# ------------------------------------------------------------------------------
+# Offset by stage in the dc bench
+# ------------------------------------------------------------------------------
+
+def figures(printed):
+    return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", printed, re.M)}
+
+
+def test_dc_splits_the_offset_by_stage(capsys):
+    # the record holds 41 uV from the amplifier, -13 uV from the filter and 6 uV from the buffer
+    dc(CASES / "dc_run")
+    found = figures(capsys.readouterr().out)
+    assert found["offset_amp_uv"] == pytest.approx(41.0, abs=0.002)
+    assert found["offset_filt_uv"] == pytest.approx(-13.0, abs=0.002)
+    assert found["offset_buf_uv"] == pytest.approx(6.0, abs=0.002)
+    assert found["offset_uv"] == pytest.approx(34.0, abs=0.002)
+
+
+def test_dc_stage_offsets_add_up_to_the_whole(capsys):
+    dc(CASES / "dc_run")
+    found = figures(capsys.readouterr().out)
+    parts = found["offset_amp_uv"] + found["offset_filt_uv"] + found["offset_buf_uv"]
+    assert parts == pytest.approx(found["offset_uv"], abs=0.003)
+
+
+def test_dc_without_vf_fails(tmp_path):
+    shutil.copytree(CASES / "dc_run", tmp_path, dirs_exist_ok=True)
+    lines = (tmp_path / "dc.txt").read_text().splitlines()
+    (tmp_path / "dc.txt").write_text("\n".join(line.rsplit(None, 1)[0] if not line.startswith("#") else line
+                                               for line in lines) + "\n")
+    with pytest.raises(MeasurementError, match=r"no column v\(xtop\.vf\)"):
+        dc(tmp_path)

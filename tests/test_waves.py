@@ -34,6 +34,12 @@ def test_committed_case_matches_generator(tmp_path):
     assert (tmp_path / "chop_record.txt").read_text() == (CASES / "chop_record.txt").read_text()
 
 
+def test_committed_dc_run_matches_generator(tmp_path):
+    load_generator().write_dc_run(tmp_path)
+    for name in ("run.sp", "run.log", "dc.txt"):
+        assert (tmp_path / name).read_text() == (CASES / "dc_run" / name).read_text()
+
+
 def test_reads_ngspice_layout(tmp_path):
     path = tmp_path / "wave.txt"
     path.write_text(" time            v(a)            v(b)           \n"
