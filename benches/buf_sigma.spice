@@ -14,7 +14,7 @@ vss  VSS 0 0
 
 .subckt buf_unit VDD VSS VF OUT KELV
 ibias 0 IBIAS 2u
-xbias VDD VSS IBIAS VBN VBP VCN VCP apatite_bias
+xbias VDD VSS IBIAS VBN VBP VCN apatite_bias
 xbuf  VDD VSS VF OUT VBN VBP OUT apatite_buf
 cl    OUT KELV 2p
 .ends buf_unit
