@@ -61,7 +61,7 @@ T {Rz near 1/gm2, cancels the RHP zero} 870 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 0 0 0 {name=C1 model=cap_mim_m3_1 W=95 L=95 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 -30 0 0 {name=l111 sig_type=std_logic lab=NZ}
 C {devices/lab_pin.sym} 1200 30 0 0 {name=l112 sig_type=std_logic lab=VA}
-T {Cc share, GBW = gm1/Cc} 1270 40 0 0 0.2 0.2 {}
+T {Cc 54 pF in three squares: the input pair gives gm1 of about 120 uS, and GBW = gm1/(2 pi Cc) must stay at 0.3 to 0.5 MHz to hold the chopper ripple at VA} 1270 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 0 0 0 {name=C2 model=cap_mim_m3_1 W=95 L=95 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1600 -30 0 0 {name=l113 sig_type=std_logic lab=NZ}
 C {devices/lab_pin.sym} 1600 30 0 0 {name=l114 sig_type=std_logic lab=VA}
