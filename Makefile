@@ -11,7 +11,7 @@ CONFIG   := signoff/apatite.toml
 LEAVES   := $(basename $(notdir $(wildcard xschem/apatite_*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice) build/seq/apatite_seq.spice
 
-.PHONY: all netlists test run clean review r1 r2 r7 layout layout-png
+.PHONY: all netlists test run clean review r1 r2 r7 r12 layout layout-png
 
 all: run
 
@@ -66,7 +66,7 @@ clean:
 # Each run's printout is kept in doc/runs, failures too.
 RECORD = { echo "\# made by make $@ with: $(1)"; { $(1); } 2>&1; } | tee doc/runs/$@.txt
 
-review: r1 r2 r7
+review: r1 r2 r7 r12
 
 r1: netlists
 	@mkdir -p doc/runs
@@ -80,3 +80,8 @@ r7: netlists
 	@mkdir -p doc/runs
 	@$(call RECORD,signoff sim $(CONFIG) filt_switch --corner ss; signoff sim $(CONFIG) filt_switch --corner ff)
 
+# The cross corners at the other end of the ranges, 1.98 V and 85 C, with the
+# offset of every sample (design review findings R12 and R17)
+r12: netlists layout
+	@mkdir -p doc/runs
+	@$(call RECORD,signoff sim $(CONFIG) dc --corner sf --at vdd=1.98 --at temp=85 --samples 10 --out build/r12_sf; signoff sim $(CONFIG) dc --corner fs --at vdd=1.98 --at temp=85 --samples 10 --out build/r12_fs)
