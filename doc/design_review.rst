@@ -6,7 +6,8 @@ apatite-monitor design review results
 ==========
 
 The apatite-monitor design review (section 2) raised eleven findings, R1 to
-R11, against the first plan, and the plan carries a fix for each. The table
+R11, against the first plan, and the plan carries a fix for each. Its review
+of the first circuit and of the plan for the drawn core added R12 to R19. The table
 below keeps each finding with its failing case, its severity, that fix, the
 test or run that covers it, and the state of that run on the first transistor
 circuit. Every figure comes from the schematic, and section 2 names the run
@@ -127,6 +128,89 @@ that made it.
      - OUT 0.04 to 1.15 V above VSS
      - lv_fullscale
      - met: lv_fullscale 1.0477 V worst against 1.0 V (run S3)
+
+   * - R12
+     - sf, 1.62 V, -40 C, no mismatch: the fold's diode-side NMOS cascode
+       has 60 mV across it, the circuit reads 6.7 mV high (+340 uV
+       input-referred); ss at -40 C gives lv_offset a +35 uV mean
+     - serious
+     - level shift M17 in the diode branch, its gate from a replica of M17
+       and of the CS device, so XN follows O1; self-biased PMOS cascodes
+       (RB between mirror gate and cascode gate); VCP leg of apatite_bias
+       removed
+     - offset and ripple rows at sf and fs; stab bench printing
+       fold_level_diff_mv, cascode_margin_mv, level_shift_margin_mv,
+       stage1_sys_offset_uv and stage1_gain_db at five corners and three
+       temperatures
+     - met: unchopped offset of the static loop -16.3 to +1.4 uV over the
+       fifteen corner and temperature points, XN within 27 to 45 mV of O1,
+       cascode margin 63 mV at least, level-shift margin 16 mV at least
+       (runs T1, S4); offset at sf -31.1 to +26.0 uV, 1.62 V and -40 C
+       (run D1); stage-1 gain 70 to 83 dB, so the plan's 100 dB is not
+       reached and the level tracking carries the fix
+   * - R13
+     - ss, -40 C, sample 5: VA ripple 11.9 mVpp in the offset window and
+       the residual grows with it; stage-1 offset sigma 0.84 mV
+     - serious
+     - pair doubled to 960 um2 a side, fold mirror from 32 to 1024 um2 a
+       side; dc bench prints the offset by stage
+     - offset rows; offset_amp_uv, offset_filt_uv and offset_buf_uv of the
+       dc bench; row stage1_offset_sigma
+     - partly met: stage-1 sigma 0.44 to 0.61 mV at tt (run B1), still over
+       the plan's 0.3 mV, signoff/pending; offset, ripple and VA ripple in
+       run S4 (section 2)
+   * - R14
+     - stage1_offset_sigma and buffer_offset_sigma came from block runs no
+       bench repeats
+     - moderate
+     - benches stage1_sigma and buf_sigma, each one deck of 16 separately
+       drawn instances, as project rows with the plan's 0.3 mV
+     - rows stage1_offset_sigma and buffer_offset_sigma at five corners,
+       two mismatch runs each
+     - open: both rows miss 0.3 mV (run S4), signoff/pending
+   * - R15
+     - the results table gave the noise as met with no word that it is an
+       estimate
+     - moderate
+     - the README's table and section 2 label the noise figure as .noise
+       of the unchopped core at fchop times sqrt(pi^2/8)
+     - reading the README
+     - done
+   * - R16
+     - the Miller capacitor (three 95 um squares, about 54 pF) is the largest
+       device, and no document gives the area
+     - moderate
+     - README section 5 gives each block's device area
+       (``scripts/block_area.py``) and the drawn core's box; the capacitor's
+       comment gives its reason (gm1 of about 120 uS at 0.3 to 0.5 MHz)
+     - reading the README and xschem/apatite_cs.sch
+     - done; the capacitor keeps its size
+   * - R17
+     - a wider mirror alone moves R12's failure to ff, 1.98 V, 85 C
+     - serious
+     - the level shift of R12, which does not depend on the mirror's VSG
+     - offset rows at ff, sf and fs; ``make r12`` (dc at sf and fs, 1.98 V,
+       85 C, ten samples)
+     - see run S4 and run R12 (section 2)
+   * - R18
+     - an open-loop core bench rails O1 and measures its own kickback
+     - serious
+     - benches/core.spice: O1 held at the level of a CS replica whose VA is
+       forced to KELV in the operating point, INP through the bench shunt,
+       FB through apatite_fb at code 59, clocks from apatite_clkgen driven
+       by the harness's CLK edge, charge from the INP and FB port currents
+     - core_charge_balance on the extracted core
+     - met: 0.045 to 0.143 fC at tt over ten samples, extracted (run K1);
+       five corners in run K2
+   * - R19
+     - five corners overrun the 30 minutes of CI
+     - serious
+     - doc/cpu.md's five-corner table; the only circuit fault aimed at the
+       stab bench and the layout fault at LVS; sigma benches of one deck a
+       corner; the held-line runs at -40 C now cost 1.8 CPU-s a period
+       instead of 5.6, after the fold fix (run T2)
+     - doc/cpu.md, the clean-clone CI time
+     - see doc/cpu.md
 
 2 Runs
 ======

@@ -21,26 +21,26 @@ Every arrow below is a transistor-level connection. The sequencer is the kit's s
 
 ## 2 Results
 
-Every figure below comes from the schematic: no layout is drawn yet, so none is extracted. The table was printed by `python3 scripts/results_table.py signoff/apatite.toml build/signoff/apatite/spec/table.md` from `signoff run signoff/apatite.toml`, run on 2026-12-23 from 08:33 UTC (sign-off run 3 of that day), which ended in SIGNOFF OPEN. Rows with samples took ten fixed-seed mismatch samples at each corner and temperature they name. "Worst" is the figure farthest toward the limit over all of them, and "Where" is where it fell. The last eight rows are the project's own block rows in signoff/apatite.toml; the others are the specification's.
+The table below was printed by `python3 scripts/results_table.py signoff/apatite.toml build/signoff/apatite/spec/table.md` from `signoff run signoff/apatite.toml`, run on 2026-12-23 from 14:29 UTC (sign-off run 4 of that day, 28.3 minutes on 8 cores), which ended in SIGNOFF OPEN. In every bench that holds the input core (the whole circuit, the amplifier's stab and noise decks, the stage-1 sigma deck) the core is its extracted layout, capacitance only, and every other block is its schematic. The tool labels such a figure "on the schematic" because not every cell is extracted, so "extracted core" below means exactly that mix. The offset, ripple and low-voltage rows therefore come from the extracted core. Rows with samples took fixed-seed mismatch samples at each corner and temperature they name. "Worst" is the figure farthest toward the limit over all of them, and "Where" is where it fell. The last ten rows are the project's own block rows; the others are the specification's. The noise figure is an estimate: .noise of the closed-loop amplifier with the choppers static, input-referred at fchop, times sqrt(pi^2/8), because ngspice has no periodic noise analysis.
 
 | Row | Limit | Worst | Unit | Where | State |
 |-----|-------|-------|------|-------|-------|
-| function_tt | at most 0.5 | 0.0228 | %FS | tt | met on the schematic |
-| function | at most 1.5 | 0.0699 | %FS | ff | met on the schematic |
-| supply_current | at most 180 | 107.87 | uA | tt | met on the schematic |
-| offset | at least -100, at most 100 | -48.275 | uV | ff sample 2 | met on the schematic |
-| offset_stretch | at least -20, at most 20 | -48.275 | uV | ff sample 2 | missed on the schematic (stretch) |
-| ripple | at most 2 | 1.1399 | mVpp | ff sample 9 | met on the schematic |
-| ripple_lv | at most 2 | 1.3649 | mVpp | ss temp=85 sample 8 | met on the schematic |
-| lv_fullscale | at least 1 | 1.0477 | V | ss temp=-40 sample 10 | met on the schematic |
-| lv_offset | at least -100, at most 100 | 86.562 | uV | ss temp=-40 sample 5 | met on the schematic |
-| lv_offset_stretch | at least -20, at most 20 | 86.562 | uV | ss temp=-40 sample 5 | missed on the schematic (stretch) |
-| noise | at most 50 | 37.52 | nV/rtHz | ff | met on the schematic |
-| noise_stretch | at most 30 | 37.52 | nV/rtHz | ff | missed on the schematic (stretch) |
-| reading_trimmed | at most 0.5 | 0.1558 | %FS | ff rshunt=11.5 temp=27 vdd=1.8 | met on the schematic |
-| reading_held | at most 1.5 | 0.0952 | %FS | ss rshunt=10 temp=85 | met on the schematic |
-| amp_stability | at least 45 | 89.267 | deg | ff temp=85 | met on the schematic |
-| buffer_stability | at least 45 | 58.601 | deg | ff temp=85 | met on the schematic |
+| function_tt | at most 0.5 | 0.0096 | %FS | tt | met on the schematic |
+| function | at most 1.5 | 0.0606 | %FS | sf | met on the schematic |
+| supply_current | at most 180 | 104.64 | uA | tt | met on the schematic |
+| offset | at least -100, at most 100 | -37.929 | uV | fs sample 5 | met on the schematic |
+| offset_stretch | at least -20, at most 20 | -37.929 | uV | fs sample 5 | missed on the schematic (stretch) |
+| ripple | at most 2 | 1.1311 | mVpp | ff sample 1 | met on the schematic |
+| ripple_lv | at most 2 | 1.0323 | mVpp | ss temp=85 sample 6 | met on the schematic |
+| lv_fullscale | at least 1 | 1.0481 | V | ss temp=-40 sample 8 | met on the schematic |
+| lv_offset | at least -100, at most 100 | 54.404 | uV | ss temp=85 sample 7 | met on the schematic |
+| lv_offset_stretch | at least -20, at most 20 | 54.404 | uV | ss temp=85 sample 7 | missed on the schematic (stretch) |
+| noise (estimate: .noise of the unchopped core at fchop times sqrt(pi^2/8)) | at most 50 | 37.86 | nV/rtHz | ff | met on the schematic |
+| noise_stretch (same estimate) | at most 30 | 37.86 | nV/rtHz | ff | missed on the schematic (stretch) |
+| reading_trimmed | at most 0.5 | 0.1319 | %FS | ff rshunt=11.5 temp=27 vdd=1.8 | met on the schematic |
+| reading_held | at most 1.5 | 0.1521 | %FS | fs rshunt=10 temp=85 | met on the schematic |
+| amp_stability | at least 45 | 86.305 | deg | ff temp=85 | met on the schematic |
+| buffer_stability | at least 45 | 58.595 | deg | ff temp=85 | met on the schematic |
 | model_dc | at most 0.2 | - | %FS | - | not measured |
 | logic_bench | at most 0 | - |  | - | not measured |
 | logic_bench_checks | at least 100 | - |  | - | not measured |
@@ -56,12 +56,26 @@ Every figure below comes from the schematic: no layout is drawn yet, so none is 
 | clkgen_delay_max | at most 40 | 35.26 | ns | ss | met on the schematic |
 | clkgen_nonoverlap_min | at least 2 | 2.91 | ns | ff | met on the schematic |
 | clkgen_nonoverlap_max | at most 5 | 4.04 | ns | ss | met on the schematic |
+| stage1_offset_sigma | at most 0.3 | 0.45741 | mV | sf sample 2 | missed on the schematic |
+| buffer_offset_sigma | at most 0.3 | 0.52178 | mV | sf sample 2 | missed on the schematic |
+
+The drawn core is signed off on its own by `signoff run signoff/apatite_core.toml` (kind analog), which ended in SIGNOFF PASS on 2026-12-23 at 15:05 UTC (core run 2 of that day). Its figures are from the extracted layout.
+
+| Row or check | Limit | Worst | Unit | Where |
+|--------------|-------|-------|------|-------|
+| drc | no violation | none | | KLayout deck and Magic's full rules |
+| lvs | match | 27 devices and 11 ports match | | |
+| core_charge_balance | -2 to 2 | 0.143 | fC | tt sample 10 (ten samples, typical corner) |
+| core_charge_balance_corners | -2 to 2 | 0.145 | fC | ff sample 10 (ten samples at each of tt, ss, ff, sf and fs) |
+| apatite_core.area_um2 | | 5996 | um2 | 47.25 um by 126.90 um |
+| apatite_core.wiring_fF | | 1126 | fF | |
 
 What stands open:
 
-- The model, the logic bench, the reset test and the flow of the sequencer are not built, so model_dc, logic_bench, logic_bench_checks, logic_reset and the three flow rows are not measured. They stand in signoff/pending with that reason, as do the drawn core and the four planted faults.
-- Three stretch goals are missed: offset_stretch (-48.3 uV at ff), lv_offset_stretch (86.6 uV at 1.62 V, slow, -40 C) and noise_stretch (37.5 nV/rtHz at ff). They stand in signoff/pending with their figures.
-- Four figures of the plan, which no row of the specification judges, are missed: the stage-1 fold levels and gain (design review finding R3), the unchopped stage-1 offset sigma, the buffer's offset sigma, and the loop's GBW at ff and -40 C. doc/design_review.rst and signoff/pending give their figures. The tone sweep through the filter that finding R5 names is not built yet.
+- The model, the logic bench, the reset test and the flow of the sequencer are not built, so model_dc, logic_bench, logic_bench_checks, logic_reset and the three flow rows are not measured. They stand in signoff/pending with that reason, as do the planted model fault and the planted sequencer fault.
+- Two block rows of the project are missed: the unchopped stage-1 offset sigma (0.46 mV worst against the plan's 0.3 mV) and the buffer's offset sigma (0.52 mV worst). The offset rows that they feed are met with margin.
+- Three stretch goals are missed: offset_stretch, lv_offset_stretch and noise_stretch.
+- Figures of the plan that no row judges: the stage-1 gain (70 to 83 dB against 100 dB; the level tracking of the fold holds the systematic offset instead), the unchopped systematic offset (-16.3 uV at ff and 85 C against a 5 uV share) and the loop GBW (0.266 to 0.398 MHz against 0.3 to 0.5 MHz). The tone sweep through the filter is not built yet.
 
 doc/cpu.md holds the CPU cost of a chop period and the CI time, doc/design_review.rst the state of each finding of the design review with its run, and doc/failures.md each design failure met on the way with its cause and fix.
 
@@ -89,19 +103,46 @@ Code 59 gives a gain of 20.00 and is the untrimmed default. When CLK stops, the 
 |----------------|------------------------------------------------------------------------------|
 | `make`         | Builds the netlists and runs the whole circuit at typical, printing the reading at 0.5, 2.5 and 4.5 mA against the ideal line |
 | `make test`    | Runs the tests of the measurement and trim code (pytest)                     |
+| `make layout`  | Draws the input core from layout/apatite_core.tcl in Magic, into build/layout |
+| `make layout-png` | Renders doc/apatite_core_layout.png from that GDS                         |
 | `make review`  | Runs the review cases outside CI and records them in doc/runs                |
-| `signoff run signoff/apatite.toml` | Signs off every row, as CI does                          |
+| `signoff run signoff/apatite.toml` | Signs off every row of the monitor, as CI does           |
+| `signoff run signoff/apatite_core.toml` | Signs off the drawn core: DRC, LVS, extraction and its charge balance |
 
-`make test` is the test command. .ci/run installs the Python packages, prints signoff/pending, runs `make test`, builds the netlists and runs `signoff run -v` on every configuration in signoff/, which prints the rows that passed as well as those that failed. The tools (ngspice, xschem, Yosys and signoff) come with the machine, and the kit is found under PDK_ROOT (sky130A).
+`make test` is the test command. .ci/run installs the Python packages, prints signoff/pending, runs `make test`, builds the netlists and the drawn core and runs `signoff run -v` on every configuration in signoff/, side by side, which prints the rows that passed as well as those that failed. The tools (ngspice, xschem, Yosys, Magic, KLayout and signoff) come with the machine, and the kit is found under PDK_ROOT (sky130A).
 
 | Path            | Contents                                                              |
 |-----------------|-----------------------------------------------------------------------|
 | xschem/         | One leaf schematic for each analog block, devices flat                |
 | spice/          | apatite_amp.spice (loop closed) and apatite_top.spice (whole macro)   |
+| layout/         | The Magic script that draws the input core                            |
 | rtl/            | The sequencer in SystemVerilog, synthesised by the Makefile           |
 | scripts/        | Synthesis script, netlist and sheet generators, and the generators of the README's results table and doc/cpu.md's CPU table |
 | benches/        | ngspice decks of the sign-off benches                                 |
 | apatite/        | Measurement, trim and bench scripts (numpy, scipy)                    |
-| tests/          | pytest tests, with their inputs in tests/cases                        |
-| signoff/        | The sign-off configuration, the locked limits and the open items      |
+| tests/          | pytest tests, with their inputs in tests/cases, and the planted faults in tests/faults |
+| signoff/        | The two sign-off configurations, the locked limits and the open items |
 | doc/            | Review table, failures, CPU budget and recorded review runs           |
+
+## 5 Area
+
+The table below gives the area of each block's devices, printed by `$PYTHON_EXE scripts/block_area.py` from the netlists of this tree: MOS gate area (W times L), MIM plate area and resistor body area, and the sequencer's kit cells at their Liberty area. Wiring, spacing, wells and guard rings are not counted, so each figure is a floor. The Miller capacitor of apatite_cs (three 95 um squares, about 54 pF) is the largest device. Its size follows from the input pair's gm1 of about 120 uS and the loop GBW of 0.3 to 0.5 MHz that holds the chopper ripple at VA, GBW = gm1/(2 pi Cc).
+
+| Block | MOS gates (um2) | MIM plates (um2) | Resistor bodies (um2) | Sum (um2) |
+|-------|-----------------|------------------|-----------------------|-----------|
+| apatite_core | 2050 | 0 | 0 | 2050 |
+| apatite_fold | 5598 | 0 | 13 | 5611 |
+| apatite_cs | 372 | 27075 | 5 | 27452 |
+| apatite_fb | 611 | 0 | 5287 | 5897 |
+| apatite_filt | 68 | 16829 | 513 | 17409 |
+| apatite_buf | 13050 | 3600 | 69 | 16719 |
+| apatite_bias | 56 | 0 | 46 | 102 |
+| apatite_clkgen | 13 | 290 | 118 | 421 |
+| apatite_seq | 76 (kit cells, Liberty area) | | | 76 |
+| Total | | | | 75738 |
+
+Drawn core: 47.25 um by 126.90 um, 5996 um2.
+
+The drawn core's box is about three times its gate area, because the pair is laid out in four common-centroid rows with dummies, a guard ring and the clock lines. The layout is shown below (doc/apatite_core_layout.png, rendered by scripts/layout_png.py from the GDS of `make layout`).
+
+![Input core layout](doc/apatite_core_layout.png)
