@@ -145,8 +145,8 @@ that made it.
      - met: unchopped offset of the static loop -16.3 to +1.4 uV over the
        fifteen corner and temperature points, XN within 27 to 45 mV of O1,
        cascode margin 63 mV at least, level-shift margin 16 mV at least
-       (runs T1, S4); offset at sf -31.1 to +26.0 uV, 1.62 V and -40 C
-       (run D1); stage-1 gain 70 to 83 dB, so the plan's 100 dB is not
+       (run S4); offset at sf, 1.62 V, -40 C -37.9 to +37.6 uV over the
+       offset rows' corners (run S4); stage-1 gain 70 to 83 dB, so the plan's 100 dB is not
        reached and the level tracking carries the fix
    * - R13
      - ss, -40 C, sample 5: VA ripple 11.9 mVpp in the offset window and
@@ -156,9 +156,11 @@ that made it.
        side; dc bench prints the offset by stage
      - offset rows; offset_amp_uv, offset_filt_uv and offset_buf_uv of the
        dc bench; row stage1_offset_sigma
-     - partly met: stage-1 sigma 0.44 to 0.61 mV at tt (run B1), still over
-       the plan's 0.3 mV, signoff/pending; offset, ripple and VA ripple in
-       run S4 (section 2)
+     - partly met: stage-1 sigma 0.32 to 0.46 mV over five corners (run
+       S4), still over the plan's 0.3 mV, signoff/pending; VA ripple 1.4 to
+       10.5 mVpp in the offset window (19.6 in run S3), output ripple 1.13
+       mVpp worst; the offset by stage is amplifier -24.5 to +32.6 uV,
+       filter +2.6 to +11.1 uV and buffer -33.3 to +27.3 uV (run S4)
    * - R14
      - stage1_offset_sigma and buffer_offset_sigma came from block runs no
        bench repeats
@@ -167,7 +169,8 @@ that made it.
        drawn instances, as project rows with the plan's 0.3 mV
      - rows stage1_offset_sigma and buffer_offset_sigma at five corners,
        two mismatch runs each
-     - open: both rows miss 0.3 mV (run S4), signoff/pending
+     - open: stage-1 sigma 0.32 to 0.46 mV and buffer sigma 0.28 to 0.52
+       mV (run S4), signoff/pending
    * - R15
      - the results table gave the noise as met with no word that it is an
        estimate
@@ -191,7 +194,9 @@ that made it.
      - the level shift of R12, which does not depend on the mirror's VSG
      - offset rows at ff, sf and fs; ``make r12`` (dc at sf and fs, 1.98 V,
        85 C, ten samples)
-     - see run S4 and run R12 (section 2)
+     - met: offset -37.9 to +37.6 uV over ten samples at each of tt, ff,
+       sf and fs, and -34.4 to +54.4 uV at 1.62 V, ss, -40 and 85 C (run
+       S4); -29.4 to +48.5 uV at sf and fs, 1.98 V, 85 C (run R12)
    * - R18
      - an open-loop core bench rails O1 and measures its own kickback
      - serious
@@ -200,8 +205,8 @@ that made it.
        FB through apatite_fb at code 59, clocks from apatite_clkgen driven
        by the harness's CLK edge, charge from the INP and FB port currents
      - core_charge_balance on the extracted core
-     - met: 0.045 to 0.143 fC at tt over ten samples, extracted (run K1);
-       five corners in run K2
+     - met: 0.045 to 0.145 fC over ten samples at each of five corners,
+       extracted core, DRC and LVS clean (run K2)
    * - R19
      - five corners overrun the 30 minutes of CI
      - serious
@@ -210,7 +215,9 @@ that made it.
        corner; the held-line runs at -40 C now cost 1.8 CPU-s a period
        instead of 5.6, after the fold fix (run T2)
      - doc/cpu.md, the clean-clone CI time
-     - see doc/cpu.md
+     - sign-off run 4 took 28.3 minutes and 208 CPU-min on 8 cores, the
+       core's run 77 s (runs S4, K2); the CI time of a clean clone is in
+       doc/cpu.md (run C2)
 
 2 Runs
 ======
@@ -249,7 +256,34 @@ Each state above names one of these runs. Every figure is from the schematic.
      - ss: ron_ratio 0.015071, leak_pa 14.58; ff: ron_ratio 0.0029719,
        leak_pa 80.943, bbm_min_ns 8.2572
 
-The stage-1 offset sigma and the buffer's offset sigma in signoff/pending
-come from block runs made while those blocks were designed; no committed
-bench repeats them yet.
+   * - S4
+     - ``signoff run signoff/apatite.toml`` on 2026-12-23 from 14:29 UTC
+       (sign-off run 4 of that day), input core extracted, the other blocks
+       schematic
+     - SIGNOFF OPEN in 28.3 minutes: every row of the specification built
+       so far met; stage1_offset_sigma, buffer_offset_sigma and the parts
+       not built yet open; the buffer fault caught. The README's results
+       table holds its figures
+   * - K2
+     - ``signoff run signoff/apatite_core.toml`` on 2026-12-23 at 15:05 UTC
+       (core run 2 of that day)
+     - SIGNOFF PASS in 77 s: DRC and LVS clean, 1126 fF of wiring,
+       core_charge_balance 0.143 fC and 0.145 fC over five corners, the
+       layout fault caught by LVS
+   * - T2
+     - ``signoff sim signoff/apatite.toml trim --corner ss --at temp=-40
+       --at rshunt=10``, and the same at tt and 85 C, on 2026-12-23
+     - held_err_pct 0.0538 and 0.086, held line 1.78 and 1.77 CPU-s a
+       period
+   * - R12
+     - ``make r12``: the dc bench at sf and at fs, 1.98 V, 85 C, ten
+       samples each, extracted core, recorded in doc/runs/r12.txt
+     - offset -6.97 to +48.5 uV (sf) and -29.4 to +38.1 uV (fs), ripple
+       0.90 and 1.17 mVpp worst
+   * - C2
+     - ``.ci/run`` on a clean clone, with an empty HOME
+     - doc/cpu.md, section 3
+
+The states of R1 to R11 are those of the first circuit (run S3). Runs S4 and
+R12 supersede their figures where they name the same rows.
 
