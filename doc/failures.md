@@ -1,6 +1,6 @@
 # apatite-monitor design failures
 
-Each failure met while the circuit was brought up and the core drawn is listed below with its cause and its fix. They were seen in ngspice on the schematic, except those of section 5 and the figures of sign-off run 4, which have the input core extracted from its layout. Where no fix was found, the item is open and its row stands in signoff/pending. Where a row names a run, that run made its figures; the figures of the other rows come from block, bench and scratch operating-point runs made while designing, which were not kept. Sign-off runs 1 to 4 are the runs of `signoff run signoff/apatite.toml` on 2026-12-23, in that order; the README's results come from run 4.
+Each failure met while the circuit was brought up and the core drawn is listed below with its cause and its fix. They were seen in ngspice on the schematic, except the first two rows of section 5, which come from the extracted layout, and the figures of sign-off run 4, which have the input core extracted from its layout. Where no fix was found, the item is open and its row stands in signoff/pending. Where a row names a run, that run made its figures; the figures of the other rows come from block, bench and scratch operating-point runs made while designing, which were not kept. Sign-off runs 1 to 4 are the runs of `signoff run signoff/apatite.toml` on 2026-12-23, in that order; the README's results come from run 4.
 
 ## 1 Chopper amplifier
 
