@@ -109,7 +109,7 @@ Code 59 gives a gain of 20.00 and is the untrimmed default. When CLK stops, the 
 | `signoff run signoff/apatite.toml` | Signs off every row of the monitor, as CI does           |
 | `signoff run signoff/apatite_core.toml` | Signs off the drawn core: DRC, LVS, extraction and its charge balance |
 
-`make test` is the test command. .ci/run installs the Python packages, prints signoff/pending, runs `make test`, builds the netlists and the drawn core and runs `signoff run -v` on every configuration in signoff/, side by side, which prints the rows that passed as well as those that failed. The tools (ngspice, xschem, Yosys, Magic, KLayout and signoff) come with the machine, and the kit is found under PDK_ROOT (sky130A).
+`make test` is the test command. .ci/run installs the Python packages, prints signoff/pending, runs `make test`, builds the netlists and the drawn core and runs `signoff run -v` on every configuration in signoff/, which prints the rows that passed as well as those that failed. The tools (ngspice, xschem, Yosys, Magic, KLayout and signoff) come with the machine, and the kit is found under PDK_ROOT (sky130A).
 
 | Path            | Contents                                                              |
 |-----------------|-----------------------------------------------------------------------|
