@@ -281,8 +281,9 @@ Each state above names one of these runs. Every figure is from the schematic.
      - offset -6.97 to +48.5 uV (sf) and -29.4 to +38.1 uV (fs), ripple
        0.90 and 1.17 mVpp worst
    * - C2
-     - ``.ci/run`` on a clean clone, with an empty HOME
-     - doc/cpu.md, section 3
+     - ``.ci/run`` on a clean clone of commit 541bf52, with an empty HOME
+     - exit 0 in 29.1 minutes on 8 cores; SIGNOFF OPEN for the monitor and
+       SIGNOFF PASS for the core, with the figures of runs S4 and K2
 
 The states of R1 to R11 are those of the first circuit (run S3). Runs S4 and
 R12 supersede their figures where they name the same rows.

@@ -72,7 +72,16 @@ fewer periods.
 
 ## 3 CI time
 
-CI_TIME_PLACEHOLDER
+`.ci/run` on a clean clone of commit 541bf52, with an empty HOME, took 29.1
+minutes (1744 s) of wall time and 214 minutes of user time on 8 cores, timed
+around the script (run C2 of doc/design_review.rst). It exited 0, with SIGNOFF
+OPEN for the monitor (spec 1528 s, faults 123 s) and SIGNOFF PASS for the core
+(spec 84 s), and printed the same figures as sign-off run 4. An earlier clean
+clone of commit d42e108, which ran the two configurations side by side, took
+45.6 minutes and 340 minutes of user time for the same figures, so CI runs
+them one after the other. CI is within its 30 minutes with under a minute to
+spare, so the model and the logic cannot be added without bringing the cost of
+a period down (section 2).
 
 ## 4 Windows
 
