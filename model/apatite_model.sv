@@ -1,0 +1,211 @@
+// -----------------------------------------------------------------------------
+// apatite_model.sv  Real-number model of the bias monitor
+// -----------------------------------------------------------------------------
+
+`timescale 1ns/1ps
+
+module apatite_model #(
+    parameter real RSHUNT = 10.0,       // ohm
+    parameter real STEP   = 10.0,       // ns, integration step of the filter
+    parameter int  SEED   = 1
+) (
+    input  real        ISHUNT,          // A
+    input  real        KELV,            // V
+    input  logic       CLK,
+    input  logic       RST_N,
+    input  logic [6:0] TRIM,
+    output real        OUT
+);
+
+    // -------------------------------------------------------------------------
+    // Parameters from the block runs
+    // -------------------------------------------------------------------------
+
+    // Without +params=FILE the model holds the design values: the ideal log law,
+    // no offset, ripple or noise, and the chopper and filter driver timing at the
+    // nominal ends of its ranges. modelbench.py writes FILE from block runs.
+    localparam int LEVELS = 8;
+
+    real gain [0:127];                  // closed-loop gain of each code
+    real vos;                           // input offset, chopped, V
+    real noise_density;                 // input white noise, V/rtHz
+    real ripple_pp;                     // ripple at OUT, V
+    real chop_delay;                    // CLK edge to chopper phase, ns
+    real chop_gap;                      // chopper phase non-overlap, ns
+    real bbm;                           // filter driver break-before-make, ns
+    real level [0:LEVELS-1];            // VF of the output error table, V
+    real error [0:LEVELS-1];            // OUT - KELV - VF at each level, V
+    int  levels;
+
+    function automatic real law(input int code);
+        return 17.2 * $pow(23.8 / 17.2, code / 127.0);
+    endfunction
+
+    initial begin : load
+        string file, key;
+        int    fd, code, count;
+        real   value, second;
+
+        for (int k = 0; k < 128; k++) gain[k] = law(k);
+        vos           = 0.0;
+        noise_density = 0.0;
+        ripple_pp     = 0.0;
+        chop_delay    = 25.0;
+        chop_gap      = 3.0;
+        bbm           = 5.0;
+        levels        = 2;
+        level[0]      = 0.0;
+        level[1]      = 1.2;
+        error[0]      = 0.0;
+        error[1]      = 0.0;
+
+        if ($value$plusargs("params=%s", file)) begin
+            fd = $fopen(file, "r");
+            if (fd == 0) $fatal(1, "apatite_model: cannot open %s", file);
+            levels = 0;
+            count  = 0;
+            while (!$feof(fd)) begin
+                if ($fscanf(fd, "%s", key) != 1) break;
+                case (key)
+                    "gain":          begin void'($fscanf(fd, "%d %f", code, value)); gain[code] = value; count++; end
+                    "vos":           void'($fscanf(fd, "%f", vos));
+                    "noise_density": void'($fscanf(fd, "%f", noise_density));
+                    "ripple_pp":     void'($fscanf(fd, "%f", ripple_pp));
+                    "chop_delay":    void'($fscanf(fd, "%f", chop_delay));
+                    "chop_gap":      void'($fscanf(fd, "%f", chop_gap));
+                    "bbm":           void'($fscanf(fd, "%f", bbm));
+                    "error": begin
+                        void'($fscanf(fd, "%f %f", value, second));
+                        level[levels] = value;
+                        error[levels] = second;
+                        levels++;
+                    end
+                    default: $fatal(1, "apatite_model: unknown key %s in %s", key, file);
+                endcase
+            end
+            $fclose(fd);
+            if (count != 128) $fatal(1, "apatite_model: %0d gains in %s, 128 expected", count, file);
+            if (levels < 2)   $fatal(1, "apatite_model: fewer than two error levels in %s", file);
+        end
+    end
+
+    // -------------------------------------------------------------------------
+    // Chopper phases
+    // -------------------------------------------------------------------------
+
+    // P2 falls chop_delay after a rising CLK edge and P1 rises chop_gap later;
+    // the falling edge mirrors it.
+    logic P1 = 1'b0, P2 = 1'b1;
+
+    always @(posedge CLK) begin
+        #(chop_delay) P2 = 1'b0;
+        #(chop_gap)   P1 = 1'b1;
+    end
+
+    always @(negedge CLK) begin
+        #(chop_delay) P1 = 1'b0;
+        #(chop_gap)   P2 = 1'b1;
+    end
+
+    // -------------------------------------------------------------------------
+    // Sequencer and filter drivers
+    // -------------------------------------------------------------------------
+
+    logic S1A, S1B, S2A, S2B, D1, D2;
+
+    apatite_seq seq (
+        .CLK(CLK), .RST_N(RST_N),
+        .S1A(S1A), .S1B(S1B), .S2A(S2A), .S2B(S2B), .D1(D1), .D2(D2)
+    );
+
+    // Each driver opens its switch at once and closes it bbm later.
+    logic SW_S1A = 1'b0, SW_S1B = 1'b0, SW_S2A = 1'b0, SW_S2B = 1'b0, SW_D1 = 1'b0, SW_D2 = 1'b0;
+
+    always @(S1A) if (!S1A) SW_S1A = 1'b0; else SW_S1A <= #(bbm) S1A;
+    always @(S1B) if (!S1B) SW_S1B = 1'b0; else SW_S1B <= #(bbm) S1B;
+    always @(S2A) if (!S2A) SW_S2A = 1'b0; else SW_S2A <= #(bbm) S2A;
+    always @(S2B) if (!S2B) SW_S2B = 1'b0; else SW_S2B <= #(bbm) S2B;
+    always @(D1)  if (!D1)  SW_D1  = 1'b0; else SW_D1  <= #(bbm) D1;
+    always @(D2)  if (!D2)  SW_D2  = 1'b0; else SW_D2  <= #(bbm) D2;
+
+    // -------------------------------------------------------------------------
+    // Amplifier: VA - KELV = G(k) (I Rshunt + Vos + en)
+    // -------------------------------------------------------------------------
+
+    // en is white noise of density noise_density, drawn once a step: its
+    // variance is density^2 / (2 STEP), which averages to the density's own
+    // figure over any window.
+    integer seed = SEED;
+    real va;
+
+    function automatic real gaussian();
+        real u1, u2;
+        u1 = ({$random(seed)} + 0.5) / 4294967296.0;
+        u2 = ({$random(seed)} + 0.5) / 4294967296.0;
+        return $sqrt(-2.0 * $ln(u1)) * $cos(2.0 * 3.14159265358979 * u2);
+    endfunction
+
+    // -------------------------------------------------------------------------
+    // Integrate-and-dump filter
+    // -------------------------------------------------------------------------
+
+    // Each capacitor of a pair averages VA over its own window, which is
+    // exactly the integral over Rs Cs with Rs Cs equal to the half period.
+    // The pair then drives VF with the mean of its two capacitors.
+    // Windows 0 to 3 are S1A, S1B, S2A and S2B.
+    logic [3:0] window;
+    real        sum  [0:3];
+    real        span [0:3];
+    real        cap  [0:3];
+    real        vf = 0.0;
+
+    assign window = {SW_S2B, SW_S2A, SW_S1B, SW_S1A};
+
+    initial
+        for (int w = 0; w < 4; w++) begin
+            sum[w]  = 0.0;
+            span[w] = 0.0;
+            cap[w]  = 0.0;
+        end
+
+    // A capacitor restarts its average when its switch closes, as the pair was
+    // just dumped onto VF.
+    always @(posedge SW_S1A) begin sum[0] = 0.0; span[0] = 0.0; end
+    always @(posedge SW_S1B) begin sum[1] = 0.0; span[1] = 0.0; end
+    always @(posedge SW_S2A) begin sum[2] = 0.0; span[2] = 0.0; end
+    always @(posedge SW_S2B) begin sum[3] = 0.0; span[3] = 0.0; end
+
+    always begin
+        #(STEP);
+        va = gain[TRIM] * (ISHUNT * RSHUNT + vos + noise_density * $sqrt(1.0e9 / (2.0 * STEP)) * gaussian());
+        for (int w = 0; w < 4; w++)
+            if (window[w]) begin
+                sum[w]  += va * STEP;
+                span[w] += STEP;
+                cap[w]   = sum[w] / span[w];
+            end
+        if (SW_D1)      vf = 0.5 * (cap[0] + cap[1]);
+        else if (SW_D2) vf = 0.5 * (cap[2] + cap[3]);
+    end
+
+    // -------------------------------------------------------------------------
+    // Buffer and ripple
+    // -------------------------------------------------------------------------
+
+    // The error of filter and buffer is interpolated from its table in VF; the
+    // ripple is a square of ripple_pp that flips at every pair handover.
+    function automatic real output_error(input real volts);
+        int k;
+        if (volts <= level[0]) return error[0];
+        for (k = 1; k < levels; k++)
+            if (volts <= level[k])
+                return error[k-1] + (error[k] - error[k-1]) * (volts - level[k-1]) / (level[k] - level[k-1]);
+        return error[levels-1];
+    endfunction
+
+    real ripple_sign = 0.5;
+    always @(posedge SW_D1 or posedge SW_D2) ripple_sign = -ripple_sign;
+
+    always @* OUT = KELV + vf + output_error(vf) + ripple_pp * ripple_sign;
+
+endmodule
