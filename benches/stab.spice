@@ -123,6 +123,11 @@ meas ac ph2 find p2 at=fc2
 meas ac ph3 find p3 at=fc3
 meas ac ph4 find p4 at=fc4
 
+* loop gain of the driving and the sampling state, kept for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata stab_loop.txt g1 p1 g2 p2
+
 * open-loop gain from the pair's differential input to VA
 let a1 = db(v(va1)/(v(xd1.INP) - v(fbc1)))
 meas ac fu1 when a1=0 fall=1

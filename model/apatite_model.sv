@@ -7,7 +7,8 @@
 module apatite_model #(
     parameter real RSHUNT = 10.0,       // ohm
     parameter real STEP   = 10.0,       // ns, integration step of the filter
-    parameter int  SEED   = 1
+    parameter int  SEED   = 1,
+    parameter bit  NOISE  = 1'b1        // 0 leaves the noise out, for the code sweep
 ) (
     input  real        ISHUNT,          // A
     input  real        KELV,            // V
@@ -66,22 +67,25 @@ module apatite_model #(
             count  = 0;
             while (!$feof(fd)) begin
                 if ($fscanf(fd, "%s", key) != 1) break;
-                case (key)
-                    "gain":          begin void'($fscanf(fd, "%d %f", code, value)); gain[code] = value; count++; end
-                    "vos":           void'($fscanf(fd, "%f", vos));
-                    "noise_density": void'($fscanf(fd, "%f", noise_density));
-                    "ripple_pp":     void'($fscanf(fd, "%f", ripple_pp));
-                    "chop_delay":    void'($fscanf(fd, "%f", chop_delay));
-                    "chop_gap":      void'($fscanf(fd, "%f", chop_gap));
-                    "bbm":           void'($fscanf(fd, "%f", bbm));
-                    "error": begin
-                        void'($fscanf(fd, "%f %f", value, second));
-                        level[levels] = value;
-                        error[levels] = second;
-                        levels++;
-                    end
-                    default: $fatal(1, "apatite_model: unknown key %s in %s", key, file);
-                endcase
+                // Icarus mis-compiles a case on a string, so the keys are an if chain.
+                if (key == "gain") begin
+                    void'($fscanf(fd, "%d %f", code, value));
+                    gain[code] = value;
+                    count++;
+                end
+                else if (key == "error") begin
+                    void'($fscanf(fd, "%f %f", value, second));
+                    level[levels] = value;
+                    error[levels] = second;
+                    levels++;
+                end
+                else if (key == "vos")           void'($fscanf(fd, "%f", vos));
+                else if (key == "noise_density") void'($fscanf(fd, "%f", noise_density));
+                else if (key == "ripple_pp")     void'($fscanf(fd, "%f", ripple_pp));
+                else if (key == "chop_delay")    void'($fscanf(fd, "%f", chop_delay));
+                else if (key == "chop_gap")      void'($fscanf(fd, "%f", chop_gap));
+                else if (key == "bbm")           void'($fscanf(fd, "%f", bbm));
+                else $fatal(1, "apatite_model: unknown key %s in %s", key, file);
             end
             $fclose(fd);
             if (count != 128) $fatal(1, "apatite_model: %0d gains in %s, 128 expected", count, file);
@@ -118,15 +122,24 @@ module apatite_model #(
         .S1A(S1A), .S1B(S1B), .S2A(S2A), .S2B(S2B), .D1(D1), .D2(D2)
     );
 
-    // Each driver opens its switch at once and closes it bbm later.
+    // Each driver opens its switch at once and closes it bbm later, and only if
+    // its input is still high then, as the circuit's NAND of the input and its
+    // RC-delayed copy drops a shorter pulse (a reset just after a CLK edge).
     logic SW_S1A = 1'b0, SW_S1B = 1'b0, SW_S2A = 1'b0, SW_S2B = 1'b0, SW_D1 = 1'b0, SW_D2 = 1'b0;
 
-    always @(S1A) if (!S1A) SW_S1A = 1'b0; else SW_S1A <= #(bbm) S1A;
-    always @(S1B) if (!S1B) SW_S1B = 1'b0; else SW_S1B <= #(bbm) S1B;
-    always @(S2A) if (!S2A) SW_S2A = 1'b0; else SW_S2A <= #(bbm) S2A;
-    always @(S2B) if (!S2B) SW_S2B = 1'b0; else SW_S2B <= #(bbm) S2B;
-    always @(D1)  if (!D1)  SW_D1  = 1'b0; else SW_D1  <= #(bbm) D1;
-    always @(D2)  if (!D2)  SW_D2  = 1'b0; else SW_D2  <= #(bbm) D2;
+    always @(negedge S1A) SW_S1A = 1'b0;
+    always @(negedge S1B) SW_S1B = 1'b0;
+    always @(negedge S2A) SW_S2A = 1'b0;
+    always @(negedge S2B) SW_S2B = 1'b0;
+    always @(negedge D1)  SW_D1  = 1'b0;
+    always @(negedge D2)  SW_D2  = 1'b0;
+
+    always @(posedge S1A) #(bbm) SW_S1A = S1A;
+    always @(posedge S1B) #(bbm) SW_S1B = S1B;
+    always @(posedge S2A) #(bbm) SW_S2A = S2A;
+    always @(posedge S2B) #(bbm) SW_S2B = S2B;
+    always @(posedge D1)  #(bbm) SW_D1  = D1;
+    always @(posedge D2)  #(bbm) SW_D2  = D2;
 
     // -------------------------------------------------------------------------
     // Amplifier: VA - KELV = G(k) (I Rshunt + Vos + en)
@@ -177,7 +190,7 @@ module apatite_model #(
 
     always begin
         #(STEP);
-        va = gain[TRIM] * (ISHUNT * RSHUNT + vos + noise_density * $sqrt(1.0e9 / (2.0 * STEP)) * gaussian());
+        va = gain[TRIM] * (ISHUNT * RSHUNT + vos + (NOISE ? noise_density * $sqrt(1.0e9 / (2.0 * STEP)) * gaussian() : 0.0));
         for (int w = 0; w < 4; w++)
             if (window[w]) begin
                 sum[w]  += va * STEP;
