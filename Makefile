@@ -11,7 +11,7 @@ CONFIG   := signoff/apatite.toml
 LEAVES   := $(basename $(notdir $(wildcard xschem/apatite_*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice) build/seq/apatite_seq.spice
 
-.PHONY: all netlists test run clean review r1 r2 r7 r12 layout layout-png
+.PHONY: all netlists test run logic clean review r1 r2 r7 r12 layout layout-png
 
 all: run
 
@@ -55,6 +55,9 @@ run: netlists
 
 test:
 	$(PYTHON) -m pytest -q tests
+
+logic:
+	SIGNOFF_DIR=build/logic $(PYTHON) -m apatite.logicbench
 
 clean:
 	rm -rf build spec

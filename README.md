@@ -103,6 +103,7 @@ Code 59 gives a gain of 20.00 and is the untrimmed default. When CLK stops, the 
 |----------------|------------------------------------------------------------------------------|
 | `make`         | Builds the netlists and runs the whole circuit at typical, printing the reading at 0.5, 2.5 and 4.5 mA against the ideal line |
 | `make test`    | Runs the tests of the measurement and trim code (pytest)                     |
+| `make logic`   | Runs the sequencer's testbench around the model and its reset test (RTL and kit cells) in Icarus |
 | `make layout`  | Draws the input core from layout/apatite_core.tcl in Magic, into build/layout |
 | `make layout-png` | Renders doc/apatite_core_layout.png from that GDS                         |
 | `make review`  | Runs the review cases outside CI and records them in doc/runs                |
