@@ -11,7 +11,7 @@ CONFIG   := signoff/apatite.toml
 LEAVES   := $(basename $(notdir $(wildcard xschem/apatite_*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice) build/seq/apatite_seq.spice
 
-.PHONY: all netlists test run logic clean review r1 r2 r7 r12 layout layout-png
+.PHONY: all netlists test run logic clean review r1 r2 r7 r12 layout layout-png model-codes model-noise filter-tones
 
 all: run
 
@@ -88,3 +88,26 @@ r7: netlists
 r12: netlists layout
 	@mkdir -p doc/runs
 	@$(call RECORD,signoff sim $(CONFIG) dc --corner sf --at vdd=1.98 --at temp=85 --samples 10 --out build/r12_sf; signoff sim $(CONFIG) dc --corner fs --at vdd=1.98 --at temp=85 --samples 10 --out build/r12_fs)
+
+# ------------------------------------------------------------------------------
+# Model runs, outside CI
+# ------------------------------------------------------------------------------
+
+MODEL_CORNERS := tt ss ff sf fs
+
+# The model's gain at every code at each corner, with the table of each run
+model-codes: netlists layout
+	@mkdir -p doc/runs
+	@$(call RECORD,for corner in $(MODEL_CORNERS); do signoff sim $(CONFIG) model_codes --corner $$corner --out build/model-codes-$$corner && cat build/model-codes-$$corner/spec/model_codes/$$corner/command.log || exit 1; done)
+
+# A long record of the model at 2.5 mA, 100000 periods at each corner: the
+# density that it gives back against the one put in from .noise
+model-noise: netlists layout
+	@mkdir -p doc/runs
+	@$(call RECORD,for corner in $(MODEL_CORNERS); do signoff sim $(CONFIG) model_noise --corner $$corner --out build/model-noise-$$corner && cat build/model-noise-$$corner/spec/model_noise/$$corner/command.log || exit 1; done)
+
+# Tones through the filter and buffer on transistors at typical, against the
+# ideal one-period average (design review finding R5)
+filter-tones: netlists
+	@mkdir -p doc/runs
+	@$(call RECORD,signoff sim $(CONFIG) filter_tones --corner tt --out build/filter-tones && cat build/filter-tones/spec/filter_tones/tt/command.log)

@@ -158,21 +158,19 @@ def feedback_run(folder, vdd, temp):
     return [beta for _, beta in rows]
 
 
-def output_run(folder, vdd, temp, levels, swing):
-    """Filter and buffer, each copy at one VA level with the chopper's square on it, clocked
-    by the clock generator and the sequencer. Each copy starts at its level and is read after
-    OUTPUT_SETTLE periods: the error is OUT - KELV - VA, the ripple OUT's peak-to-peak."""
-    end = (OUTPUT_SETTLE + OUTPUT_READ) * PERIOD
+def output_deck(folder, name, title, vdd, temp, sources, levels, periods):
+    """Filter and buffer copies, each with VA from its own source through 100 ohm, clocked by
+    the clock generator and the sequencer, each started at its level. Returns the waveforms
+    of every copy's OUT - KELV."""
+    end = periods * PERIOD
     body = [
         ".param tper=10u",
-        ".subckt model_output VDD VSS OUT KELV CLK RST_N level=0 swing=0",
+        ".subckt model_output VDD VSS OUT KELV CLK RST_N",
         "vbsup bsup VSS {vdd}",
         "ibias bsup ibias 2u",
         "xbias VDD VSS ibias vbn vbp vcn apatite_bias",
         "xclk VDD VSS CLK p1 p1b p2 p2b apatite_clkgen",
         "xseq CLK RST_N s1a s1b s2a s2b d1 d2 VDD VSS apatite_seq",
-        "* the amplifier's output: its level and its chopper square, through 100 ohm",
-        "bva vas VSS v = {level} + {swing}*tanh(20*(v(p1) - v(p2)))",
         "rva vas va 100",
         "xfilt VDD VSS va vf s1a s1b s2a s2b d1 d2 apatite_filt",
         "xbuf VDD VSS vf OUT vbn vbp OUT apatite_buf",
@@ -187,25 +185,34 @@ def output_run(folder, vdd, temp, levels, swing):
         "vrst rstsrc 0 pwl(0 0 {1.25*tper} 0 {1.25*tper+1n} {vdd})",
         "rrst rstsrc rst_n 50"]
     ics = []
-    for number, level in enumerate(levels):
-        body.append(f"xtop{number} VDD 0 out{number} kelv clk rst_n model_output level={level:.9g} swing={swing:.9g}")
+    for number, (source, level) in enumerate(zip(sources, levels)):
+        body += [f"xtop{number} VDD 0 out{number} kelv clk rst_n model_output",
+                 f"bva{number} xtop{number}.vas 0 v = {source}"]
         ics += [f"v(xtop{number}.vf)={level:.9g}"] + [f"v(xtop{number}.xfilt.{node})={level:.9g}" for node in ("a1", "b1", "a2", "b2")]
-    columns = ["v(kelv)"] + [f"v(out{number})" for number in range(len(levels))] + ["v(xtop0.d1)", "v(xtop0.s1b)", "v(xtop0.s2a)"]
+    columns = ["v(kelv)"] + [f"v(out{number})" for number in range(len(sources))] + ["v(xtop0.d1)", "v(xtop0.s1b)", "v(xtop0.s2a)"]
     body += [".ic " + " ".join(ics),
              ".save " + " ".join(columns),
              f".tran 200n {end:.9g}",
              ".control", "set wr_singlescale", "set wr_vecnames", "run",
-             "wrdata block_output.txt " + " ".join(columns), ".endc"]
-    run_deck(folder, "block_output", "filter and buffer at three levels", body, vdd, temp)
-    data = waves(folder, "block_output", end, ["time"] + columns)
+             f"wrdata {name}.txt " + " ".join(columns), ".endc"]
+    run_deck(folder, name, title, body, vdd, temp)
+    data = waves(folder, name, end, ["time"] + columns)
     data = {key.replace("xtop0.", "xtop."): value for key, value in data.items()}
-    check_sequence(data, PERIOD, 2 * PERIOD, end, "output run")
+    check_sequence(data, PERIOD, 2 * PERIOD, end, title)
+    return data["time"], [data[f"v(out{number})"] - data["v(kelv)"] for number in range(len(sources))]
+
+
+def output_run(folder, vdd, temp, levels, swing):
+    """Filter and buffer at each VA level with the chopper's square on it, read after
+    OUTPUT_SETTLE periods: the error is OUT - KELV - VA, the ripple OUT's peak-to-peak."""
+    # the chopper square follows the copy's own phases
+    sources = [f"{level:.9g} + {swing:.9g}*tanh(20*(v(xtop{number}.p1) - v(xtop{number}.p2)))"
+               for number, level in enumerate(levels)]
+    time, readings = output_deck(folder, "block_output", "filter and buffer at three levels", vdd, temp,
+                                 sources, levels, OUTPUT_SETTLE + OUTPUT_READ)
     start = OUTPUT_SETTLE * PERIOD
-    errors, ripples = [], []
-    for number, level in enumerate(levels):
-        reading = data[f"v(out{number})"] - data["v(kelv)"]
-        errors.append(mean_over_periods(data["time"], reading, start, PERIOD, OUTPUT_READ) - level)
-        ripples.append(ripple_pp(data["time"], reading, start, PERIOD, OUTPUT_READ))
+    errors = [mean_over_periods(time, reading, start, PERIOD, OUTPUT_READ) - level for reading, level in zip(readings, levels)]
+    ripples = [ripple_pp(time, reading, start, PERIOD, OUTPUT_READ) for reading in readings]
     return errors, max(ripples)
 
 
@@ -325,12 +332,13 @@ def noise_density(samples, gain, period=PERIOD):
 
 
 def band_densities(samples, gain, bands=8, period=PERIOD):
-    """Density in equal bands from 0 to fchop/2, from the averaged periodogram of the record."""
+    """Density in equal bands up to half the chop frequency, from the periodogram of the record.
+    The samples are white with variance density^2 / (2 period), so the one-sided density of
+    the sampled record, |X|^2 2 period / N, gives the density back in every band."""
     samples = np.asarray(samples, dtype=float) / gain
     spectrum = np.abs(np.fft.rfft(samples - samples.mean())) ** 2 * 2 * period / samples.size
     edges = np.linspace(1, spectrum.size, bands + 1).astype(int)
-    # the sampled record folds the density of the one-period average, hence the factor 2
-    return [math.sqrt(spectrum[low:high].mean() * 2 * period / (2 * period)) for low, high in zip(edges, edges[1:])]
+    return [math.sqrt(spectrum[low:high].mean()) for low, high in zip(edges, edges[1:])]
 
 
 def mode_noise(folder, vdd, temp):
@@ -351,10 +359,35 @@ def mode_noise(folder, vdd, temp):
     print(f"noise_ratio = {found / put_in:.4f}")
 
 
+TONE_KHZ            = (10, 25, 50, 75, 90, 100, 110, 150, 200, 300)
+TONE_LEVEL, TONE_MV = 0.5, 100.0
+TONE_SETTLE, TONE_READ = 3, 6
+
+
+def mode_tones(folder, vdd, temp):
+    """Tones through filter and buffer on transistors: the RMS of OUT about its mean against the
+    tone's, next to the ideal one-period average |sinc(f T)|. A copy without a tone gives the floor."""
+    amplitude = TONE_MV * 1e-3
+    sources = [f"{TONE_LEVEL} + {amplitude}*sin(2*pi*{khz}e3*time)" for khz in TONE_KHZ] + [f"{TONE_LEVEL}"]
+    time, readings = output_deck(folder, "tones", "tones through filter and buffer", vdd, temp,
+                                 sources, [TONE_LEVEL] * len(sources), TONE_SETTLE + TONE_READ)
+    start = TONE_SETTLE * PERIOD
+    for khz, reading in zip(TONE_KHZ + ("none",), readings):
+        mean = mean_over_periods(time, reading, start, PERIOD, TONE_READ)
+        rms = math.sqrt(mean_over_periods(time, (reading - mean) ** 2, start, PERIOD, TONE_READ))
+        if khz == "none":
+            print(f"* no tone: {rms * 1e6:.1f} uV rms about the mean")
+            continue
+        ideal = abs(np.sinc(khz * 1e3 * PERIOD))
+        found = rms / (amplitude / math.sqrt(2))
+        print(f"* {khz:4d} kHz: {20 * math.log10(max(found, 1e-9)):7.2f} dB, ideal average {20 * math.log10(max(ideal, 1e-9)):7.2f} dB")
+        print(f"tone_{khz}k_db = {20 * math.log10(max(found, 1e-9)):.2f}")
+
+
 def main(argv):
-    modes = {"dc": mode_dc, "codes": mode_codes, "noise": mode_noise}
+    modes = {"dc": mode_dc, "codes": mode_codes, "noise": mode_noise, "tones": mode_tones}
     if len(argv) != 2 or argv[1] not in modes:
-        print("usage: python3 -m apatite.modelbench dc|codes|noise", file=sys.stderr)
+        print("usage: python3 -m apatite.modelbench dc|codes|noise|tones", file=sys.stderr)
         return 2
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])

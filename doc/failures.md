@@ -60,3 +60,18 @@ Each failure met while the circuit was brought up and the core drawn is listed b
 | NMOS and PMOS gate stubs of a transmission gate would have crossed | Both devices of a gate drawn at the same x | PMOS dummies offset to 2.0 um from the axis, NMOS dummies to 1.2 um, clock lines ordered P1, P2 above P1B, P2B |
 | The charge-balance bench read 1.7 to 4.2 fC per edge where the charge was about -0.11 fC | The trapezoidal rule leaves a step-to-step zigzag of about 30 nA on both port currents, and `meas ... integ` interpolates the current at its window ends | The deck samples ngspice's running integral at the window ends, which is exact at every time point |
 | At ngspice's default reltol of 1e-3 the charge read about 0.05 fC low | Tolerance too loose for a fraction of a fC | reltol 1e-4, which agrees within 0.001 fC with a run at 1e-5 and a 10 ns largest step |
+
+## 6 Model and logic benches
+
+These were met while the real-number model, its bench and the sequencer's testbench were brought up, in Icarus Verilog 13 and ngspice.
+
+| Failure | Cause | Fix |
+|---------|-------|-----|
+| A string compared in a `case` gave `VVP ERROR: %cmp/u operand width mismatch`, and every branch after the first ran the same way, while vvp exited 0 | Icarus 13 mis-compiles a `case` on a `string` | Chains of `if` on the string, or `$test$plusargs`; the logic bench also fails on any log line holding "error" or "fatal" |
+| The feedback block run failed on a garbled line `beta 26 0.0Note: Starting dynamic gmin stepping` | ngspice wrote its notes on stderr into the same file as the echoed figures | stderr goes to a file of its own, and both are searched for errors |
+| The model's gain at code 0 read 17.042 where the table held 17.028 | The first window of the code sweep spans the reset, so it integrated from time 0 at the bench's start code 59 | Every mode of the model's testbench sets its first point at time 0 and waits out the reset |
+| The model's code sweep read gains 0.2 % apart from the table, in a zigzag | One-period reads of OUT caught half of the ripple square, which flips at every pair handover | Two-period reads, over which the square cancels |
+| 76 failed checks of the logic bench, each with RST_N asserted 2 ns after a CLK edge: two integrating switches closed together, and D1 with D2 | The model's filter drivers closed a switch bbm after an output pulse had begun even when the pulse had already ended, while the circuit's NAND of the input and its RC-delayed copy drops a pulse shorter than its delay | A driver closes its switch only if its input is still high after bbm; the bench then has no failure |
+| RTL outputs stayed unknown with RST_N low and CLK stopped, where the gate-level netlist was clean | A declaration initializer (`logic rst_n = 1'b0`) gives the flip-flops no negative edge | The reset testbench drives RST_N from X to 0 after `#0` |
+| "sorry: unpacked array parameters are not supported yet", and errors on a bit select of a function call | Both are unsupported in Icarus 13 | Literal case lists and local copies |
+| The model bench cost 4.5 CPU-minutes a corner at first, 80 s of it in the filter and buffer block run | Five copies of the filter, buffer, sequencer and clock generator cost about 2.7 CPU-s a period each, as much as the whole circuit | Three levels (0.25, 2.5 and 5 mA), each started at its level, settled three periods and read two; the model interpolates between them |
