@@ -11,7 +11,7 @@ CONFIG   := signoff/apatite.toml
 LEAVES   := $(basename $(notdir $(wildcard xschem/apatite_*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice) build/seq/apatite_seq.spice
 
-.PHONY: all netlists test run clean review r1 r2 r7 r12 layout layout-png
+.PHONY: all netlists test run clean review r1 r2 r7 r12 layout layout-png flow
 
 all: run
 
@@ -45,6 +45,13 @@ layout:
 
 layout-png: layout
 	$(PYTHON_EXE) scripts/layout_png.py build/layout/apatite_core.gds doc/apatite_core_layout.png
+
+# ------------------------------------------------------------------------------
+# Sequencer through the stock OpenROAD flow
+# ------------------------------------------------------------------------------
+
+flow:
+	SIGNOFF_DIR=build/flow $(PYTHON) -m apatite.flowbench
 
 # ------------------------------------------------------------------------------
 # Main run and tests

@@ -105,6 +105,7 @@ Code 59 gives a gain of 20.00 and is the untrimmed default. When CLK stops, the 
 | `make test`    | Runs the tests of the measurement and trim code (pytest)                     |
 | `make layout`  | Draws the input core from layout/apatite_core.tcl in Magic, into build/layout |
 | `make layout-png` | Renders doc/apatite_core_layout.png from that GDS                         |
+| `make flow`    | Runs the sequencer through the stock OpenROAD flow in build/flow and prints its violations and worst slacks |
 | `make review`  | Runs the review cases outside CI and records them in doc/runs                |
 | `signoff run signoff/apatite.toml` | Signs off every row of the monitor, as CI does           |
 | `signoff run signoff/apatite_core.toml` | Signs off the drawn core: DRC, LVS, extraction and its charge balance |
@@ -117,6 +118,7 @@ Code 59 gives a gain of 20.00 and is the untrimmed default. When CLK stops, the 
 | spice/          | apatite_amp.spice (loop closed) and apatite_top.spice (whole macro)   |
 | layout/         | The Magic script that draws the input core                            |
 | rtl/            | The sequencer in SystemVerilog, synthesised by the Makefile           |
+| flow/           | Stock OpenROAD flow settings, constraints and timing script of the sequencer |
 | scripts/        | Synthesis script, netlist and sheet generators, and the generators of the README's results table and doc/cpu.md's CPU table |
 | benches/        | ngspice decks of the sign-off benches                                 |
 | apatite/        | Measurement, trim and bench scripts (numpy, scipy)                    |
