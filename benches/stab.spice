@@ -155,12 +155,12 @@ echo "amp_crossover_min_khz = $&fcmin"
 echo "stage1_gain_db = $&st"
 
 * buffer, voltage injection then current injection
-ac dec 40 1k 1g
+ac dec 20 1k 1g
 let bv1 = v(bout)
 let bi1 = i(vbinj)
 alter vbinj acmag=0
 alter ibinj acmag=1
-ac dec 40 1k 1g
+ac dec 20 1k 1g
 let bt  = -1/(1 - 1/(2*(ac2.bi1*v(bout) - ac2.bv1*i(vbinj)) + ac2.bv1 + i(vbinj)))
 let btm = mag(bt)
 let btp = 180/pi*cph(bt)

@@ -48,6 +48,7 @@ Each failure met while the circuit was brought up and the core drawn is listed b
 | Sign-off run 1 took over 50 minutes on 8 cores, against 30 for all of CI | 5.7 CPU-s a period at 100 ns steps, and a first window of 16 periods from an operating point that leaves the floating filter pairs and VF at arbitrary levels | The harness starts VF and the four filter capacitors at the first point's level with .ic, the first window settles 12 periods, and the largest step is 200 ns, which read within about 5 uV of a 20 ns run at OUT with the first filter (21 uV at 0.25 mA with the present circuit: see the row on the VA zigzag below) |
 | Ripple of 5.94 mVpp at ff, sample 3, and 2.00 mVpp at ss, 85 C, sample 10, in sign-off run 2, the first after the filter change: OUT stepped by tens of mV in every other period | A flip-flop of the sequencer took the wrong CLK edge or missed one, so a state was skipped or repeated and a pair that had not integrated drove VF. Inside the 1 ns clock edge ngspice stepped 0.2 to 0.4 ns at once, and the flip-flops' latches settled in the wrong state within one step. The sequencer alone, without mismatch, at ff and 85 C missed the CLK edge at 20 us with 1 ns steps and took it correctly in a run to 20.5 us with 20 ps steps, so the flip-flops are sound and the transient was too coarse. Tighter tolerances (trtol 5 and 3, reltol 2e-4, chgtol, Gear, no bypass) each cleared some mismatch samples and failed others | The harness builds the same 1 ns edge from five sources in series, each ramping a fifth of the swing in its own 0.2 ns slot; their breakpoints keep the steps inside the edge short. All six samples that had failed stepped correctly with it, and every whole-circuit bench now checks that the filter switches step through H0 to H3 in every half period, failing with the time of the first wrong state |
 | At review, VA in the crossing bench (0.25 mA, 8.5 ohm, code 122, tt) zigzagged by about 0.15 mV from one 200 ns step to the next | Trapezoidal integration alternates on stiff nodes when the step is as long as 200 ns | None needed. The same deck in the sign-off tool's settings read OUT at 49.777 mV with 200 ns steps, 49.798 mV with 20 ns steps and 49.801 mV with Gear at 200 ns, and the supply current at 91.73 to 91.74 uA: 21 uV at OUT, 1 uV at the input. The VA ripple read 0.48 mVpp at both trapezoidal steps and 3.73 mVpp with Gear, so that printed figure depends on the integration method at the chopper edges. Gear costs 1.8 times the CPU (3.2 against 1.8 s a period), so the trapezoidal rule at 200 ns stays. A first comparison run without the tool's start-up file had read a 0.125 mV difference and is not used |
+| Sign-off run 5, with every whole-circuit window cut from 12 to 10 periods to make room for the model in the CI time, missed ripple_lv: 1.96 to 3.13 mVpp at 1.62 V, slow, -40 and 85 C, 17 of 20 values over 2 mVpp, against 1.03 mVpp worst at 12 periods in run 4 | At the slow corner the full-scale step keeps more of its error each period than the 0.4 seen at typical, and the ripple window's peak-to-peak holds the rest of the settling tail | The dc bench's full-scale window settles 12 periods again; the first window and the func and trim steps keep 10, where the figures moved by at most 0.03 %FS (reading_trimmed 0.1616 against 0.1319 %FS) |
 | The review runs' records in doc/runs held only their first line | A '#' in the Makefile's RECORD variable started a make comment | Escaped as '\#' |
 | A generated test record was wrong | Spike levels interpolated on an unsorted point list, caught by the offset known-answer test | Points sorted first |
 | Window ends took the value beyond the window at a repeated time point | Interpolation at a step in the record | The value inside the window is taken at each end |
@@ -75,3 +76,18 @@ These were met while the real-number model, its bench and the sequencer's testbe
 | RTL outputs stayed unknown with RST_N low and CLK stopped, where the gate-level netlist was clean | A declaration initializer (`logic rst_n = 1'b0`) gives the flip-flops no negative edge | The reset testbench drives RST_N from X to 0 after `#0` |
 | "sorry: unpacked array parameters are not supported yet", and errors on a bit select of a function call | Both are unsupported in Icarus 13 | Literal case lists and local copies |
 | The model bench cost 4.5 CPU-minutes a corner at first, 80 s of it in the filter and buffer block run | Five copies of the filter, buffer, sequencer and clock generator cost about 2.7 CPU-s a period each, as much as the whole circuit | Three levels (0.25, 2.5 and 5 mA), each started at its level, settled three periods and read two; the model interpolates between them |
+
+## 7 Sequencer through the stock flow
+
+These were met while the sequencer was taken through the stock OpenROAD flow on sky130hd (`make flow`).
+
+| Failure | Cause | Fix |
+|---------|-------|-----|
+| PDN-0185 "Insufficient width (27.20 um)" on met5 with a 30 um by 30 um core | Rows start on the 2.72 um row grid of the die, so only ten rows fitted, and the stock grid's first VDD and VSS straps need 13.6 + 13.6 + 1.6 um | A core of 63 sites by 11 rows, `0.46 2.72 29.44 32.64` in a die of 29.90 um by 32.88 um |
+| Cores from x or y = 0 routed clean, but the GDS reached past the die | The met1 rails reach 0.24 um past the core and the n-wells 0.19 um past its sides | One row below the core, 0.46 um at each side and 0.24 um above |
+| Hold repair found -0.116 ns on RESET_B of the rising-edge flip-flop once the clock tree was built | The port budgets count from the tree, and the reset has a 0 ns minimum budget | The repair after the tree adds one dlygate4sd3_1 (HOLD_SLACK_MARGIN 0.1); the removal slack is 0.285 ns at the fast corner |
+| The flow's final report gives no hold figure and takes the worst over both corners in one session | That is how the flow's report_metrics works | The bench times each corner alone with flow/sta.tcl |
+| `check_setup` returned 0 while it warned | OpenSTA's behaviour | The bench fails on its "Warning: There are N" lines |
+| The route log holds two antenna counts | The detailed router and check_antennas each print one | The last one is taken, and it must match the report |
+| The ABC target would have been read from the literal text `-period $period`, as ps | The flow reads the period out of the SDC with sed | `ABC_CLOCK_PERIOD_IN_PS = 10000000` |
+| At 1.6 V the cold slow view is slower than the hot one (dfrtp_1 clock-to-Q 0.594 ns at ss_n40C_1v60 against 0.572 ns at ss_100C_1v60) | Temperature inversion | The slow corner is ss_n40C_1v60 |
