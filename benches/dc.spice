@@ -5,13 +5,14 @@
 
 .include harness.spice
 
-* The full-scale window settles 12 periods, not the harness's 10: at 1.62 V and
+* The full-scale window settles 12 periods, not the harness's 8: at 1.62 V and
 * the slow corner the step keeps more of its error each period, and after 10
 * the ripple window still read 2.0 to 3.1 mVpp of its tail (doc/failures.md).
 .param nstep=12
 
-* schedule in chop periods: offset window at 0 mA, then a step to 5.25 mA
-.param noffset=4
+* schedule in chop periods: offset window at 0 mA over two whole periods, the
+* length of the ripple's own cycle, then a step to 5.25 mA
+.param noffset=2
 .param ipt1=0 ipt2=5.25m vkelv=100m
 .param vstart='vkelv+gain*rshunt*ipt1'
 .param tend1='(nsettle+noffset)*tper'

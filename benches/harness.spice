@@ -9,11 +9,13 @@
 * window schedule in chop periods, for every whole-circuit bench: the first
 * point settles nsettle periods from vstart (below), each further point nstep
 * after its step, and each is read over nread. The output keeps about 0.4 of
-* its error each period, as each pair handover keeps about a third of the old
-* VF (8 pF of buffer input against a 16 pF pair) and the loop's own
-* closed-loop pole adds to it (doc/failures.md). Ten periods leave 1e-4 of a
-* step, 0.1 mV of a full-scale one.
-.param nsettle=10 nstep=10 nread=2
+* its error each period at typical, as each pair handover keeps about a third
+* of the old VF (8 pF of buffer input against a 16 pF pair) and the loop's own
+* closed-loop pole adds to it, and more at the slow corner (doc/failures.md).
+* Eight periods were chosen to hold the CI time, and leave up to about 1 mV of
+* a 0.4 V step at the slow corner in the reading rows; the dc bench sets its
+* own full-scale window.
+.param nsettle=8 nstep=8 nread=2
 
 * closed-loop gain of the log law at the code, for the start point below
 .param gain='17.2*pow(23.8/17.2, code/127)'

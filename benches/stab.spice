@@ -55,14 +55,22 @@ xcs4 NS4 VSS sky130_fd_pr__cap_mim_m3_1 W=44.57 L=44.57 MF=1 m=1
 
 * The unity-gain loop is closed outside the cell, so it is opened here between
 * OUT and the inverting input VN, with Tian's two injections at that point.
+* Two identical copies take the voltage and the current injection, so that
+* one AC sweep serves both: every ac command solves its own operating point,
+* which costs more than the sweep.
+.subckt stab_buffer VDD VSS BOUT BVN VAC=0 IAC=0
 ibbias  0      BIBIAS 2u
 xbbias  VDD VSS BIBIAS BVBN BVBP BVCN apatite_bias
 vbvf    BVF    0 0.5
 xbuf    VDD VSS BVF BOUT BVBN BVBP BVN apatite_buf
-vbinj   BOUT   BVN dc 0 ac 1
-ibinj   0      BOUT dc 0 ac 0
+vbinj   BOUT   BVN dc 0 ac {VAC}
+ibinj   0      BOUT dc 0 ac {IAC}
 cbload  BOUT   BKELV 2p
 vbkelv  BKELV  0 0
+.ends stab_buffer
+
+xbv VDD VSS BOUT1 BVN1 stab_buffer VAC=1 IAC=0
+xbi VDD VSS BOUT2 BVN2 stab_buffer VAC=0 IAC=1
 
 * ------------------------------------------------------------------------------
 * Analysis
@@ -99,7 +107,7 @@ echo "level_shift_margin_mv = $&shiftmv"
 let sysuv = 1e6*(v(fbc1) - v(xd1.INP) + v(fbc3) - v(xd2.INP))/2
 echo "stage1_sys_offset_uv = $&sysuv"
 
-ac dec 20 1e-4 1e8
+ac dec 20 1e-4 1e9
 
 * loop gain T = -v(tap)/v(chopper input)
 let t1 = -v(fbt1)/v(fbc1)
@@ -154,17 +162,15 @@ echo "amp_gbw_mhz = $&gbw"
 echo "amp_crossover_min_khz = $&fcmin"
 echo "stage1_gain_db = $&st"
 
-* buffer, voltage injection then current injection
-ac dec 20 1k 1g
-let bv1 = v(bout)
-let bi1 = i(vbinj)
-alter vbinj acmag=0
-alter ibinj acmag=1
-ac dec 20 1k 1g
-let bt  = -1/(1 - 1/(2*(ac2.bi1*v(bout) - ac2.bv1*i(vbinj)) + ac2.bv1 + i(vbinj)))
+* buffer, from the voltage-injection copy (1) and the current-injection copy (2)
+let bv1 = v(bout1)
+let bi1 = i(v.xbv.vbinj)
+let bv2 = v(bout2)
+let bi2 = i(v.xbi.vbinj)
+let bt  = -1/(1 - 1/(2*(bi1*bv2 - bv1*bi2) + bv1 + bi2))
 let btm = mag(bt)
 let btp = 180/pi*cph(bt)
-meas ac buf_ugf_hz when btm=1 fall=1
+meas ac buf_ugf_hz when btm=1 fall=1 from=1k
 meas ac buf_phase_deg find btp at=buf_ugf_hz
 let bpm = 180 + buf_phase_deg
 echo "buf_pm_deg = $&bpm"

@@ -152,23 +152,19 @@ def trim_codes(spec, out, run):
 def output_waveform(spec, out, run):
     folder = spec / "dc" / "tt_sample_1"
     data = read_wrdata(folder / "dc.txt")
-    time, reading = data["time"], data["v(out)"] - data["v(kelv)"]
-    end = time[-1]
-    chosen = time >= end - 4 * PERIOD
-    figure, axis = plt.subplots(figsize=SIZE)
-    level = float(np.mean(reading[time >= end - 2 * PERIOD]))
-    axis.plot((time[chosen] - time[chosen][0]) * 1e6, (reading[chosen] - level) * 1e3, linewidth=0.8, color="black",
-              label="OUT - KELV")
-    va = data["v(xtop.va)"] - data["v(kelv)"]
-    axis.plot((time[chosen] - time[chosen][0]) * 1e6, (va[chosen] - level) * 1e3, linewidth=0.6, color="tab:orange",
-              alpha=0.7, label="VA - KELV")
-    axis.set_ylim(-4, 4)
-    axis.set_xlabel("time (us), 10 us chop period")
-    axis.set_ylabel(f"about {level:.4f} V (mV)")
-    axis.grid(alpha=0.3)
-    axis.legend(fontsize=7)
+    time = data["time"]
+    chosen = time >= time[-1] - 4 * PERIOD
+    micro = (time[chosen] - time[chosen][0]) * 1e6
+    figure, (va_axis, out_axis) = plt.subplots(2, 1, figsize=(SIZE[0], SIZE[1] * 1.4), sharex=True)
+    for axis, node, label in ((va_axis, "v(xtop.va)", "VA - KELV"), (out_axis, "v(out)", "OUT - KELV")):
+        reading = (data[node] - data["v(kelv)"])[chosen]
+        level = float(np.mean(reading[micro >= 20]))
+        axis.plot(micro, (reading - level) * 1e3, linewidth=0.8, color="black")
+        axis.set_ylabel(f"{label} (mV)\nabout {level:.4f} V", fontsize=8)
+        axis.grid(alpha=0.3)
+    out_axis.set_xlabel("time (us); the last two periods are the read window")
     finish(figure, out / "output_ripple.png",
-           "OUT over the last four chop periods at 5.25 mA, tt, sample 1, extracted core", run)
+           "Amplifier output VA and OUT over the last four chop periods at 5.25 mA, tt, sample 1, extracted core", run)
 
 
 def noise(spec, out, run):
