@@ -21,6 +21,7 @@ from .measure import fit_line, mean_over_periods, ripple_pp
 from .post import check_sequence, waves
 from .trim import gain_of_code
 from .trimbench import PERIOD, simulate
+from .waves import read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -142,19 +143,24 @@ def feedback_run(folder, vdd, temp):
     body = ["vvdd VDD 0 {vdd}",
             "vkelv kelv 0 0",
             "vva va 0 1.0",
-            *[f"vtrim{bit} tsrc{bit} 0 0" for bit in range(7)],
+            # the code is swept as a voltage, and each bit taken from it, so one DC sweep
+            # steps through all 128 codes from the last solution
+            "vcode code 0 0",
+            *[f"btrim{bit} tsrc{bit} 0 v = {vdd}*(floor((v(code) + 0.5)/{2 ** bit}) - 2*floor((v(code) + 0.5)/{2 ** (bit + 1)}))"
+              for bit in range(7)],
             *[f"rtrim{bit} tsrc{bit} trim{bit} 1k" for bit in range(7)],
             "xfb VDD 0 va kelv fb " + " ".join(f"trim{bit}" for bit in range(7)) + " apatite_fb",
-            ".control"]
-    for code in range(128):
-        body += [f"alter vtrim{bit} = {level}" for bit, level in
-                 enumerate(f"{vdd * value:g}" for value in bits(code))]
-        body += ["op", "let beta = (v(fb) - v(kelv))/(v(va) - v(kelv))", f'echo "beta {code} $&beta"']
-    body += [".endc"]
-    text = run_deck(folder, "block_fb", "feedback network, 128 codes", body, vdd, temp)
-    rows = records(text, "beta", 2, 128, "feedback run")
-    if [int(code) for code, _ in rows] != list(range(128)):
-        raise MeasurementError("feedback run: codes out of order")
+            ".control",
+            "dc vcode 0 127 1",
+            "let beta = (v(fb) - v(kelv))/(v(va) - v(kelv))",
+            "set wr_singlescale", "set wr_vecnames",
+            "wrdata block_fb.txt beta", ".endc"]
+    run_deck(folder, "block_fb", "feedback network, 128 codes", body, vdd, temp)
+    data = read_wrdata(folder / "block_fb.txt")
+    codes = data[next(key for key in data if key != "beta")]
+    if len(codes) != 128 or np.any(np.abs(codes - np.arange(128)) > 1e-6):
+        raise MeasurementError("feedback run: the sweep does not step through codes 0 to 127")
+    rows = list(zip(codes, data["beta"]))
     return [beta for _, beta in rows]
 
 

@@ -5,7 +5,7 @@
 
 .include harness.spice
 
-* The full-scale window settles 12 periods, not the harness's 8: at 1.62 V and
+* The full-scale window settles 12 periods, not the harness's 10: at 1.62 V and
 * the slow corner the step keeps more of its error each period, and after 10
 * the ripple window still read 2.0 to 3.1 mVpp of its tail (doc/failures.md).
 .param nstep=12

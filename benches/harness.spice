@@ -11,11 +11,11 @@
 * after its step, and each is read over nread. The output keeps about 0.4 of
 * its error each period at typical, as each pair handover keeps about a third
 * of the old VF (8 pF of buffer input against a 16 pF pair) and the loop's own
-* closed-loop pole adds to it, and more at the slow corner (doc/failures.md).
-* Eight periods were chosen to hold the CI time, and leave up to about 1 mV of
-* a 0.4 V step at the slow corner in the reading rows; the dc bench sets its
-* own full-scale window.
-.param nsettle=8 nstep=8 nread=2
+* closed-loop pole adds to it, and more at the slow corner. Ten periods leave
+* at most about 0.3 mV of a 0.4 V step there; eight left 1 to 4 mV, which the
+* trim took for gain (doc/failures.md). The dc bench sets its own full-scale
+* window.
+.param nsettle=10 nstep=10 nread=2
 
 * closed-loop gain of the log law at the code, for the start point below
 .param gain='17.2*pow(23.8/17.2, code/127)'

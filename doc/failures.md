@@ -48,7 +48,8 @@ Each failure met while the circuit was brought up and the core drawn is listed b
 | Sign-off run 1 took over 50 minutes on 8 cores, against 30 for all of CI | 5.7 CPU-s a period at 100 ns steps, and a first window of 16 periods from an operating point that leaves the floating filter pairs and VF at arbitrary levels | The harness starts VF and the four filter capacitors at the first point's level with .ic, the first window settles 12 periods, and the largest step is 200 ns, which read within about 5 uV of a 20 ns run at OUT with the first filter (21 uV at 0.25 mA with the present circuit: see the row on the VA zigzag below) |
 | Ripple of 5.94 mVpp at ff, sample 3, and 2.00 mVpp at ss, 85 C, sample 10, in sign-off run 2, the first after the filter change: OUT stepped by tens of mV in every other period | A flip-flop of the sequencer took the wrong CLK edge or missed one, so a state was skipped or repeated and a pair that had not integrated drove VF. Inside the 1 ns clock edge ngspice stepped 0.2 to 0.4 ns at once, and the flip-flops' latches settled in the wrong state within one step. The sequencer alone, without mismatch, at ff and 85 C missed the CLK edge at 20 us with 1 ns steps and took it correctly in a run to 20.5 us with 20 ps steps, so the flip-flops are sound and the transient was too coarse. Tighter tolerances (trtol 5 and 3, reltol 2e-4, chgtol, Gear, no bypass) each cleared some mismatch samples and failed others | The harness builds the same 1 ns edge from five sources in series, each ramping a fifth of the swing in its own 0.2 ns slot; their breakpoints keep the steps inside the edge short. All six samples that had failed stepped correctly with it, and every whole-circuit bench now checks that the filter switches step through H0 to H3 in every half period, failing with the time of the first wrong state |
 | At review, VA in the crossing bench (0.25 mA, 8.5 ohm, code 122, tt) zigzagged by about 0.15 mV from one 200 ns step to the next | Trapezoidal integration alternates on stiff nodes when the step is as long as 200 ns | None needed. The same deck in the sign-off tool's settings read OUT at 49.777 mV with 200 ns steps, 49.798 mV with 20 ns steps and 49.801 mV with Gear at 200 ns, and the supply current at 91.73 to 91.74 uA: 21 uV at OUT, 1 uV at the input. The VA ripple read 0.48 mVpp at both trapezoidal steps and 3.73 mVpp with Gear, so that printed figure depends on the integration method at the chopper edges. Gear costs 1.8 times the CPU (3.2 against 1.8 s a period), so the trapezoidal rule at 200 ns stays. A first comparison run without the tool's start-up file had read a 0.125 mV difference and is not used |
-| Sign-off run 5, with every whole-circuit window cut from 12 to 10 periods to make room for the model in the CI time, missed ripple_lv: 1.96 to 3.13 mVpp at 1.62 V, slow, -40 and 85 C, 17 of 20 values over 2 mVpp, against 1.03 mVpp worst at 12 periods in run 4 | At the slow corner the full-scale step keeps more of its error each period than the 0.4 seen at typical, and the ripple window's peak-to-peak holds the rest of the settling tail | The dc bench's full-scale window settles 12 periods again. The first windows of every bench and the func, trim and model steps were then cut to 8 periods and the offset read to two, to hold the CI time (doc/cpu.md); at 10 periods the reading rows had moved by at most 0.03 %FS (reading_trimmed 0.1616 against 0.1319 %FS), and the dc bench at 1.62 V, slow, 85 C read ripple_lv 1.0323 mVpp worst over ten samples with the new schedule, as in run 4 |
+| Sign-off run 5, with every whole-circuit window cut from 12 to 10 periods to make room for the model in the CI time, missed ripple_lv: 1.96 to 3.13 mVpp at 1.62 V, slow, -40 and 85 C, 17 of 20 values over 2 mVpp, against 1.03 mVpp worst at 12 periods in run 4 | At the slow corner the full-scale step keeps more of its error each period than the 0.4 seen at typical, and the ripple window's peak-to-peak holds the rest of the settling tail | The dc bench's full-scale window settles 12 periods again. The first windows and the func, trim and model steps keep 10 periods, where the reading rows moved by at most 0.03 %FS against 12 (reading_trimmed 0.1616 against 0.1319 %FS), and the offset is read over two periods instead of four; the dc bench at 1.62 V, slow, 85 C then read ripple_lv 1.0323 mVpp worst over ten samples, as in run 4 |
+| With every window but the dc bench's full-scale one cut to 8 periods (CI run 4), reading_trimmed read 0.3954 %FS at ss with 11.5 ohm, model_dc 0.0958 %FS at ss and function 0.1694 %FS at ss | At the slow corner 8 periods leave 1 to 4 mV of a 0.4 V step, so the trim's fit read the slope low (0.229203 V/mA against 0.229812 with 10 periods in sign-off run 5), chose code 6 instead of 5, and the trimmed line read 0.4 % high at 5 mA | Back to 10 periods |
 | The clean-clone CI took 43.4 minutes (297 CPU-min), the monitor's planted faults alone 9.7 minutes | Every ac command of the stab deck solves its own operating point, about 9 s for four amplifiers, so the deck's four analyses cost four of them, and the buffer fault reruns the deck 15 times on two cores | One AC sweep serves the amplifiers and two buffer copies (voltage and current injection): 32 s a run against 72 s, with the same phase margins to 0.001 degree at ss |
 | The review runs' records in doc/runs held only their first line | A '#' in the Makefile's RECORD variable started a make comment | Escaped as '\#' |
 | A generated test record was wrong | Spike levels interpolated on an unsorted point list, caught by the offset known-answer test | Points sorted first |
