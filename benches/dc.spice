@@ -5,10 +5,12 @@
 
 .include harness.spice
 
-* The full-scale window settles 12 periods, not the harness's 10: at 1.62 V and
+* The offset window follows 8 periods from the start at vstart, not 10, to hold
+* the CI time; the offsets moved by under 1 uV against 10 in CI run 4. The
+* full-scale window settles 12 periods, not the harness's 10: at 1.62 V and
 * the slow corner the step keeps more of its error each period, and after 10
 * the ripple window still read 2.0 to 3.1 mVpp of its tail (doc/failures.md).
-.param nstep=12
+.param nsettle=8 nstep=12
 
 * schedule in chop periods: offset window at 0 mA over two whole periods, the
 * length of the ripple's own cycle, then a step to 5.25 mA

@@ -7,7 +7,7 @@ apatite-monitor design review results
 
 The apatite-monitor design review (section 2) raised eleven findings, R1 to
 R11, against the first plan, and the plan carries a fix for each. Its review
-of the first circuit and of the plan for the drawn core added R12 to R19. The table
+of the first circuit and of the plan for the drawn core added R12 to R20. The table
 below keeps each finding with its failing case, its severity, that fix, the
 test or run that covers it, and the state of that run on the first transistor
 circuit. Every figure comes from the schematic, and section 2 names the run
@@ -77,7 +77,9 @@ that made it.
      - ripple rows; a tone sweep through the filter
      - built as planned (8 pF instead of 4, Rs 208 kohm,
        doc/failures.md); ripple 1.14 mVpp and ripple_lv 1.36 mVpp worst
-       (run S3); the tone sweep is not built yet
+       (run S3); tones through filter and buffer at tt: -56.1 dB at
+       fchop, -60.7 dB at 3 fchop, -31.1 dB at 2 fchop, -1.1 dB at
+       10 kHz (run F1)
    * - R6
      - a 200 kohm string with narrow tree switches gives 13 to 17.6 kohm
        at the tap
@@ -218,6 +220,30 @@ that made it.
      - sign-off run 4 took 28.3 minutes and 208 CPU-min on 8 cores, the
        core's run 77 s (runs S4, K2); the CI time of a clean clone is in
        doc/cpu.md (run C2)
+
+   * - R20
+     - a swapped fine-string tap or a wrong Rs moves the block-run
+       parameters; the model takes them from the same faulty copy, so
+       model_dc still passes and the fault is not caught
+     - serious
+     - the model bench's mode codes runs the model over all 128 codes and
+       judges its gain against G(k) (model_gain_law, within 1 %) and every
+       step against the law's 0.256 % (model_trim_dnl, within 0.5 LSB);
+       the fault fb_tap_swap swaps the tap labels of codes 64 and 65
+     - the fault's entry and its item
+     - met: @@R20@@
+
+The parts built after the review of the drawn core and the model are listed
+below with the run that shows each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 40 42
+
+   * - Part
+     - What it does
+     - Run and figures
+@@PARTS@@
 
 2 Runs
 ======

@@ -135,7 +135,9 @@ def trim_codes(spec, out, run):
     for folder in run_folders(spec, "trim"):
         text = (folder / "command.log").read_text()
         where = conditions(folder)
-        axis.plot(float(where.get("rshunt", "10")), printed(text, "trim_code", folder.name), "o",
+        # each corner a little to the side, as they mostly choose the same code
+        offset = 0.04 * (CORNERS.index(where["corner"]) - 2)
+        axis.plot(float(where.get("rshunt", "10")) + offset, printed(text, "trim_code", folder.name), "o",
                   color=COLOURS[where["corner"]], markersize=4)
     shunts = np.linspace(8.4, 11.6, 60)
     axis.plot(shunts, [code_of_gain(200 / shunt) for shunt in shunts], color="grey", linewidth=0.8,
@@ -164,7 +166,7 @@ def output_waveform(spec, out, run):
         axis.grid(alpha=0.3)
     out_axis.set_xlabel("time (us); the last two periods are the read window")
     finish(figure, out / "output_ripple.png",
-           "Amplifier output VA and OUT over the last four chop periods at 5.25 mA, tt, sample 1, extracted core", run)
+           "VA and OUT over the last four chop periods at 5.25 mA\n(tt, sample 1, extracted core)", run)
 
 
 def noise(spec, out, run):
