@@ -106,7 +106,7 @@ def run(command, log, folder, env=None):
 
 def compile_bench(folder, name, sources, options=()):
     image = folder / f"{name}.vvp"
-    run(["iverilog", "-g2012", *options, "-o", image, *sources], folder / f"{name}_compile.log", folder)
+    run(["iverilog", "-g2012", "-I", str(ROOT / "benches"), *options, "-o", image, *sources], folder / f"{name}_compile.log", folder)
     return image
 
 

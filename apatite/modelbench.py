@@ -16,7 +16,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import MeasurementError
+from . import MeasurementError, spice
 from .measure import fit_line, mean_over_periods, ripple_pp
 from .post import check_sequence, waves
 from .trim import gain_of_code
@@ -51,27 +51,14 @@ def bits(code):
 
 def run_deck(folder, name, title, body, vdd, temp):
     """Write a deck around the kit's header and the cells, run it and return its log."""
-    deck = folder / f"{name}.sp"
-    deck.write_text("\n".join([
+    return spice.run_deck(folder, name, [
         f"* apatite model block run: {title}",
         f'.include "{os.environ["SIGNOFF_HEADER"]}"',
         f".temp {temp}",
         f'.include "{os.environ["SIGNOFF_NETLIST"]}"',
         f".param vdd={vdd}",
         *body,
-        ".end",
-        ""]))
-    # stderr goes to a file of its own, as its notes would cut into the echoed lines
-    log, notes = folder / f"{name}.log", folder / f"{name}.err"
-    with open(log, "w") as out, open(notes, "w") as err:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=err)
-    text = log.read_text(errors="replace")
-    trouble = [line for line in text.splitlines() + notes.read_text(errors="replace").splitlines()
-               if line.lstrip().lower().startswith(("error", "fatal")) or "Timestep too small" in line
-               or "aborted" in line or "singular matrix" in line.lower() or "no convergence" in line.lower()]
-    if done.returncode or trouble:
-        raise MeasurementError(f"ngspice failed in {log}: {trouble[0] if trouble else f'exit code {done.returncode}'}")
-    return text
+        ".end"])
 
 
 def records(text, key, fields, count, label):

@@ -8,11 +8,10 @@ is always taken at 1.8 V and 27 C with the corner's process; the line is then
 read at the point's own supply and temperature with that code held."""
 
 import os
-import subprocess
 import sys
 from pathlib import Path
 
-from . import MeasurementError
+from . import MeasurementError, spice
 from .measure import mean_over_periods, reading_error_pct
 from .post import COLUMNS, FIRST_CHECKED, check_input, check_sequence, cpu_per_period, deck_params, waves
 from .trim import choose_code, trim_search
@@ -58,8 +57,7 @@ def pwl(corners):
 def simulate(folder, name, code, rshunt, points, vdd, temp):
     ends, current, kelvin = schedule(points)
     first_ma, first_v = points[0]
-    deck = folder / f"{name}.sp"
-    deck.write_text("\n".join([
+    spice.run_deck(folder, name, [
         f"* apatite {name}: code {code}, shunt {rshunt} ohm, {vdd} V, {temp} C",
         f'.include "{os.environ["SIGNOFF_HEADER"]}"',
         f".temp {temp}",
@@ -78,17 +76,8 @@ def simulate(folder, name, code, rshunt, points, vdd, temp):
         "rusage",
         f"wrdata {name}.txt " + " ".join(COLUMNS[1:]),
         ".endc",
-        ".end",
-        ""]))
-    log = folder / f"{name}.log"
-    with open(log, "w") as out:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    trouble = [line for line in text.splitlines()
-               if line.lstrip().lower().startswith(("error", "fatal")) or "Timestep too small" in line or "aborted" in line]
-    if done.returncode or trouble:
-        raise MeasurementError(f"ngspice failed in {log}: {trouble[0] if trouble else f'exit code {done.returncode}'}")
-    print(f"{name}_cpu_s_per_period = {cpu_per_period(log, ends[-1] / PERIOD):.3f}")
+        ".end"])
+    print(f"{name}_cpu_s_per_period = {cpu_per_period(folder / f'{name}.log', ends[-1] / PERIOD):.3f}")
 
     data = waves(folder, name, ends[-1])
     check_sequence(data, PERIOD, FIRST_CHECKED * PERIOD, ends[-1], name)

@@ -6,7 +6,7 @@
 .include harness.spice
 
 * The offset window follows 8 periods from the start at vstart, not 10, to hold
-* the CI time; the offsets moved by under 1 uV against 10 in CI run 4. The
+* the CI time; no offset moved by more than 1.6 uV against 10 (CI runs 4, 5). The
 * full-scale window settles 12 periods, not the harness's 10: at 1.62 V and
 * the slow corner the step keeps more of its error each period, and after 10
 * the ripple window still read 2.0 to 3.1 mVpp of its tail (doc/failures.md).

@@ -28,16 +28,7 @@ module seq_reset_tb;
     int samples = 0;
     int unknown = 0;
 
-    function automatic string name_of(input int index);
-        case (index)
-            0:       return "S1A";
-            1:       return "S1B";
-            2:       return "S2A";
-            3:       return "S2B";
-            4:       return "D1";
-            default: return "D2";
-        endcase
-    endfunction
+    `include "seq_names.svh"
 
     task automatic sample();
         logic [5:0] seen;

@@ -71,16 +71,7 @@ module seq_tb;
         endcase
     endfunction
 
-    function automatic string name_of(input int index);
-        case (index)
-            0:       return "S1A";
-            1:       return "S1B";
-            2:       return "S2A";
-            3:       return "S2B";
-            4:       return "D1";
-            default: return "D2";
-        endcase
-    endfunction
+    `include "seq_names.svh"
 
     function automatic real gain(input int code);
         return 17.2 * (23.8 / 17.2) ** (code / 127.0);

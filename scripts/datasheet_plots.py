@@ -11,7 +11,6 @@ every title. A file or record that a plot needs and cannot find stops the
 script with an error; no plot is drawn from part of its data."""
 
 import csv
-import math
 import re
 import sys
 from collections import defaultdict

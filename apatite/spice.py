@@ -1,0 +1,30 @@
+# ------------------------------------------------------------------------------
+# spice.py  One ngspice run of a deck written by a bench
+# ------------------------------------------------------------------------------
+
+import subprocess
+from pathlib import Path
+
+from . import MeasurementError
+
+
+def failure_lines(text):
+    return [line for line in text.splitlines()
+            if line.lstrip().lower().startswith(("error", "fatal")) or "Timestep too small" in line
+            or "aborted" in line or "singular matrix" in line.lower() or "no convergence" in line.lower()]
+
+
+def run_deck(folder, name, lines):
+    """Write name.sp in folder, run it in batch and return its log. stderr goes to name.err,
+    as its notes would cut into lines that the deck echoes, and both are searched for failures."""
+    folder = Path(folder)
+    deck = folder / f"{name}.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    log, notes = folder / f"{name}.log", folder / f"{name}.err"
+    with open(log, "w") as out, open(notes, "w") as err:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=err)
+    text = log.read_text(errors="replace")
+    trouble = failure_lines(text + "\n" + notes.read_text(errors="replace"))
+    if done.returncode or trouble:
+        raise MeasurementError(f"ngspice failed in {log}: {trouble[0] if trouble else f'exit code {done.returncode}'}")
+    return text
