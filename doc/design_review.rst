@@ -231,7 +231,8 @@ that made it.
        step against the law's 0.256 % (model_trim_dnl, within 0.5 LSB);
        the fault fb_tap_swap swaps the tap labels of codes 64 and 65
      - the fault's entry and its item
-     - met: @@R20@@
+     - met: with the fault, model_trim_dnl reads 1.9974 to 1.9999 LSB at
+       the five corners, against 0.0054 LSB worst without it (run C5)
 
 The parts built after the review of the drawn core and the model are listed
 below with the run that shows each.
@@ -243,7 +244,47 @@ below with the run that shows each.
    * - Part
      - What it does
      - Run and figures
-@@PARTS@@
+   * - Real-number model
+     - model/apatite_model.sv: the reading KELV + G(k) (I Rshunt + Vos)
+       with the ripple and the noise, the sequencer's RTL inside it; its
+       parameters from block runs at the corner (apatite/modelbench.py)
+     - model_dc 0.0118 to 0.0302 %FS over five corners against the whole
+       circuit at 0.25, 1, 2.5, 4 and 5 mA (run C5)
+   * - Model code sweep
+     - the model's closed-loop gain at all 128 codes against G(k), and each
+       step against the law's step
+     - model_gain_law -0.0731 to -0.0208 %, model_trim_dnl 0.0054 LSB worst
+       (run C5); the tables of all five corners in doc/runs/model-codes.txt
+       (run M1)
+   * - Model noise record
+     - 100000 periods of the model at 2.5 mA, the density found from the
+       record against the one put in
+     - @@M2@@
+   * - Sequencer testbench
+     - benches/seq_tb.sv around the model: H0 to H3 in every half period,
+       switch windows against the chopper phases at the ends of the delay
+       range, non-overlap, reset in the middle of each state, CLK stopped
+     - 8105 checks, no failure (run C5); the planted fault seq_bit0_reset
+       (bit 0 without reset) gives 2377 failures
+   * - Reset test
+     - benches/seq_reset_tb.sv on the RTL and on the Yosys netlist with the
+       kit's cell models, CLK running and stopped at both levels
+     - no unknown output bit (run C5)
+   * - Flow of the sequencer
+     - flow/config.mk through the stock OpenROAD flow on sky130hd, slow
+       (ss_n40C_1v60) and fast (ff_n40C_1v95) with a 5 % derate, timed one
+       corner at a time by flow/sta.tcl
+     - 19 cells in a die of 29.90 um by 32.88 um, no routing or antenna
+       violation, setup slack 2997.709 ns at the slow corner, hold slack
+       0.285 ns at the fast corner (run C5)
+   * - Filter tone sweep
+     - ``make filter-tones``: tones of 100 mV through filter and buffer on
+       transistors at tt
+     - see R5 (run F1)
+   * - Datasheet
+     - doc/datasheet.md and doc/plots, made by scripts/datasheet_plots.py
+       from the run folders of a sign-off run
+     - plots from run C6
 
 2 Runs
 ======
@@ -310,6 +351,29 @@ Each state above names one of these runs. Every figure is from the schematic.
      - ``.ci/run`` on a clean clone of commit 541bf52, with an empty HOME
      - exit 0 in 29.1 minutes on 8 cores; SIGNOFF OPEN for the monitor and
        SIGNOFF PASS for the core, with the figures of runs S4 and K2
+
+   * - S5
+     - ``signoff run signoff/apatite.toml`` on 2026-12-23 from 19:58 UTC
+       (sign-off run 5 of that day), model and logic added, every window
+       at 10 periods
+     - SIGNOFF FAIL in 33.4 minutes: ripple_lv 1.96 to 3.13 mVpp at the
+       slow corner (doc/failures.md), so the dc bench's full-scale window
+       settles 12 periods again
+   * - C3, C4, C5, C6
+     - ``.ci/run`` on clean clones of commits 03d3f92, 99d89b5, 6b22f9e and
+       9cdc581, with an empty HOME
+     - exit 0 each; times in doc/cpu.md. C5 printed the figures named in
+       section 1 and the new parts above; C6 those of the README and the
+       datasheet
+   * - M1
+     - ``make model-codes``, recorded in doc/runs/model-codes.txt
+     - the model's gain at every code at each corner
+   * - M2
+     - ``make model-noise``, recorded in doc/runs/model-noise.txt
+     - @@M2RUN@@
+   * - F1
+     - ``make filter-tones``, recorded in doc/runs/filter-tones.txt
+     - tones of 10 to 300 kHz through filter and buffer at tt
 
 The states of R1 to R11 are those of the first circuit (run S3). Runs S4 and
 R12 supersede their figures where they name the same rows.

@@ -21,33 +21,35 @@ Every arrow below is a transistor-level connection. The sequencer is the kit's s
 
 ## 2 Results
 
-The table below was printed by `python3 scripts/results_table.py signoff/apatite.toml build/signoff/apatite/spec/table.md` from `signoff run signoff/apatite.toml`, run on 2026-12-23 from 14:29 UTC (sign-off run 4 of that day, 28.3 minutes on 8 cores), which ended in SIGNOFF OPEN. In every bench that holds the input core (the whole circuit, the amplifier's stab and noise decks, the stage-1 sigma deck) the core is its extracted layout, capacitance only, and every other block is its schematic. The tool labels such a figure "on the schematic" because not every cell is extracted, so "extracted core" below means exactly that mix. The offset, ripple and low-voltage rows therefore come from the extracted core. Rows with samples took fixed-seed mismatch samples at each corner and temperature they name. "Worst" is the figure farthest toward the limit over all of them, and "Where" is where it fell. The last ten rows are the project's own block rows; the others are the specification's. The noise figure is an estimate: .noise of the closed-loop amplifier with the choppers static, input-referred at fchop, times sqrt(pi^2/8), because ngspice has no periodic noise analysis.
+The datasheet, doc/datasheet.md, holds the ports, conditions, every row and the main curves. The table below was printed by `python3 scripts/results_table.py signoff/apatite.toml build/signoff/apatite/spec/table.md` from the monitor's sign-off in CI run C6 (`.ci/run` on a clean clone of commit 9cdc581 on 2026-12-23), which ended in SIGNOFF OPEN. In every bench that holds the input core (the whole circuit, the model's transfer, the amplifier's stab and noise decks, the stage-1 sigma deck) the core is its extracted layout, capacitance only, and every other block is its schematic. The tool labels such a figure "on the schematic" because not every cell is extracted, so "extracted core" below means exactly that mix. The offset, ripple and low-voltage rows therefore come from the extracted core. model_dc compares the real-number model with the whole circuit, and model_gain_law and model_trim_dnl are figures of the model itself. The logic rows come from Icarus and the flow rows from the routed sequencer. Rows with samples took fixed-seed mismatch samples at each corner and temperature they name. "Worst" is the figure farthest toward the limit over all of them, and "Where" is where it fell. The last twelve rows are the project's own block rows; the others are the specification's. The noise figure is an estimate: .noise of the closed-loop amplifier with the choppers static, input-referred at fchop, times sqrt(pi^2/8), because ngspice has no periodic noise analysis.
 
 | Row | Limit | Worst | Unit | Where | State |
 |-----|-------|-------|------|-------|-------|
-| function_tt | at most 0.5 | 0.0096 | %FS | tt | met on the schematic |
-| function | at most 1.5 | 0.0606 | %FS | sf | met on the schematic |
+| function_tt | at most 0.5 | 0.0166 | %FS | tt | met on the schematic |
+| function | at most 1.5 | 0.071 | %FS | sf | met on the schematic |
 | supply_current | at most 180 | 104.64 | uA | tt | met on the schematic |
-| offset | at least -100, at most 100 | -37.929 | uV | fs sample 5 | met on the schematic |
-| offset_stretch | at least -20, at most 20 | -37.929 | uV | fs sample 5 | missed on the schematic (stretch) |
+| offset | at least -100, at most 100 | -37.792 | uV | fs sample 5 | met on the schematic |
+| offset_stretch | at least -20, at most 20 | -37.792 | uV | fs sample 5 | missed on the schematic (stretch) |
 | ripple | at most 2 | 1.1311 | mVpp | ff sample 1 | met on the schematic |
 | ripple_lv | at most 2 | 1.0323 | mVpp | ss temp=85 sample 6 | met on the schematic |
 | lv_fullscale | at least 1 | 1.0481 | V | ss temp=-40 sample 8 | met on the schematic |
-| lv_offset | at least -100, at most 100 | 54.404 | uV | ss temp=85 sample 7 | met on the schematic |
-| lv_offset_stretch | at least -20, at most 20 | 54.404 | uV | ss temp=85 sample 7 | missed on the schematic (stretch) |
-| noise (estimate: .noise of the unchopped core at fchop times sqrt(pi^2/8)) | at most 50 | 37.86 | nV/rtHz | ff | met on the schematic |
-| noise_stretch (same estimate) | at most 30 | 37.86 | nV/rtHz | ff | missed on the schematic (stretch) |
-| reading_trimmed | at most 0.5 | 0.1319 | %FS | ff rshunt=11.5 temp=27 vdd=1.8 | met on the schematic |
-| reading_held | at most 1.5 | 0.1521 | %FS | fs rshunt=10 temp=85 | met on the schematic |
+| lv_offset | at least -100, at most 100 | 55.303 | uV | ss temp=85 sample 7 | met on the schematic |
+| lv_offset_stretch | at least -20, at most 20 | 55.303 | uV | ss temp=85 sample 7 | missed on the schematic (stretch) |
+| noise | at most 50 | 37.86 | nV/rtHz | ff | met on the schematic |
+| noise_stretch | at most 30 | 37.86 | nV/rtHz | ff | missed on the schematic (stretch) |
+| reading_trimmed | at most 0.5 | 0.1616 | %FS | ss rshunt=11.5 temp=27 vdd=1.8 | met on the schematic |
+| reading_held | at most 1.5 | 0.1834 | %FS | fs rshunt=10 temp=85 | met on the schematic |
 | amp_stability | at least 45 | 86.305 | deg | ff temp=85 | met on the schematic |
-| buffer_stability | at least 45 | 58.595 | deg | ff temp=85 | met on the schematic |
-| model_dc | at most 0.2 | - | %FS | - | not measured |
-| logic_bench | at most 0 | - |  | - | not measured |
-| logic_bench_checks | at least 100 | - |  | - | not measured |
-| logic_reset | at most 0 | - |  | - | not measured |
-| flow_violations | at most 0 | - |  | - | not measured |
-| flow_setup_slack | at least 0 | - | ns | - | not measured |
-| flow_hold_slack | at least 0 | - | ns | - | not measured |
+| buffer_stability | at least 45 | 58.585 | deg | ff temp=85 | met on the schematic |
+| model_dc | at most 0.2 | 0.0302 | %FS | ss | met on the schematic |
+| logic_bench | at most 0 | 0 |  | tt | met |
+| logic_bench_checks | at least 100 | 8105 |  | tt | met |
+| logic_reset | at most 0 | 0 |  | tt | met |
+| flow_violations | at most 0 | 0 |  | tt | met |
+| flow_setup_slack | at least 0 | 2997.7 | ns | tt | met |
+| flow_hold_slack | at least 0 | 0.2852 | ns | tt | met |
+| model_gain_law | at least -1, at most 1 | -0.0731 | % | fs | met on the schematic |
+| model_trim_dnl | at most 0.5 | 0.0054 | LSB | sf | met on the schematic |
 | fb_gain_law | at least -1, at most 1 | 0.055135 | % | ff | met on the schematic |
 | fb_tap_resistance | at most 10 | 8.9607 | kohm | ss | met on the schematic |
 | filt_switch_ron | at most 0.0333 | 0.015071 |  | ss | met on the schematic |
@@ -59,7 +61,7 @@ The table below was printed by `python3 scripts/results_table.py signoff/apatite
 | stage1_offset_sigma | at most 0.3 | 0.45741 | mV | sf sample 2 | missed on the schematic |
 | buffer_offset_sigma | at most 0.3 | 0.52178 | mV | sf sample 2 | missed on the schematic |
 
-The drawn core is signed off on its own by `signoff run signoff/apatite_core.toml` (kind analog), which ended in SIGNOFF PASS on 2026-12-23 at 15:05 UTC (core run 2 of that day). Its figures are from the extracted layout.
+The drawn core is signed off on its own by `signoff run signoff/apatite_core.toml` (kind analog), which ended in SIGNOFF PASS in the same CI run. Its figures are from the extracted layout.
 
 | Row or check | Limit | Worst | Unit | Where |
 |--------------|-------|-------|------|-------|
@@ -72,10 +74,9 @@ The drawn core is signed off on its own by `signoff run signoff/apatite_core.tom
 
 What stands open:
 
-- The model, the logic bench, the reset test and the flow of the sequencer are not built, so model_dc, logic_bench, logic_bench_checks, logic_reset and the three flow rows are not measured. They stand in signoff/pending with that reason, as do the planted model fault and the planted sequencer fault.
 - Two block rows of the project are missed: the unchopped stage-1 offset sigma (0.46 mV worst against the plan's 0.3 mV) and the buffer's offset sigma (0.52 mV worst). The offset rows that they feed are met with margin.
 - Three stretch goals are missed: offset_stretch, lv_offset_stretch and noise_stretch.
-- Figures of the plan that no row judges: the stage-1 gain (70 to 83 dB against 100 dB; the level tracking of the fold holds the systematic offset instead), the unchopped systematic offset (-16.3 uV at ff and 85 C against a 5 uV share) and the loop GBW (0.266 to 0.398 MHz against 0.3 to 0.5 MHz). The tone sweep through the filter is not built yet.
+- Figures of the plan that no row judges: the stage-1 gain (70 to 83 dB against 100 dB; the level tracking of the fold holds the systematic offset instead), the unchopped systematic offset (-16.3 uV at ff and 85 C against a 5 uV share) and the loop GBW (0.266 to 0.398 MHz against 0.3 to 0.5 MHz).
 
 doc/cpu.md holds the CPU cost of a chop period and the CI time, doc/design_review.rst the state of each finding of the design review with its run, and doc/failures.md each design failure met on the way with its cause and fix.
 
@@ -108,10 +109,13 @@ Code 59 gives a gain of 20.00 and is the untrimmed default. When CLK stops, the 
 | `make layout-png` | Renders doc/apatite_core_layout.png from that GDS                         |
 | `make flow`    | Runs the sequencer through the stock OpenROAD flow in build/flow and prints its violations and worst slacks |
 | `make review`  | Runs the review cases outside CI and records them in doc/runs                |
+| `make model-codes` | Runs the model's code sweep at each of the five corners, with its table of 128 gains, recorded in doc/runs |
+| `make model-noise` | Runs a record of 100000 periods of the model at each corner, recorded in doc/runs |
+| `make filter-tones` | Sweeps tones through the filter and buffer on transistors at typical, recorded in doc/runs |
 | `signoff run signoff/apatite.toml` | Signs off every row of the monitor, as CI does           |
 | `signoff run signoff/apatite_core.toml` | Signs off the drawn core: DRC, LVS, extraction and its charge balance |
 
-`make test` is the test command. .ci/run installs the Python packages, prints signoff/pending, runs `make test`, builds the netlists and the drawn core and runs `signoff run -v` on every configuration in signoff/, which prints the rows that passed as well as those that failed. The tools (ngspice, xschem, Yosys, Magic, KLayout and signoff) come with the machine, and the kit is found under PDK_ROOT (sky130A).
+`make test` is the test command. .ci/run installs the Python packages, prints signoff/pending, runs `make test`, builds the netlists and the drawn core and runs `signoff run -v` on every configuration in signoff/, which prints the rows that passed as well as those that failed. It starts the core's configuration once the monitor's run reaches its planted faults, shows its printout after the monitor's, and fails if either run fails. The tools (ngspice, xschem, Yosys, Magic, KLayout, Icarus Verilog, OpenROAD with the stock flow scripts under FLOW_HOME, default /opt/orfs/flow, and signoff) come with the machine, and the kit is found under PDK_ROOT (sky130A). The flow's constraints source signoff's own SDC helper (/opt/signoff/sdc.tcl), which `signoff help timing` describes.
 
 | Path            | Contents                                                              |
 |-----------------|-----------------------------------------------------------------------|
@@ -119,13 +123,14 @@ Code 59 gives a gain of 20.00 and is the untrimmed default. When CLK stops, the 
 | spice/          | apatite_amp.spice (loop closed) and apatite_top.spice (whole macro)   |
 | layout/         | The Magic script that draws the input core                            |
 | rtl/            | The sequencer in SystemVerilog, synthesised by the Makefile           |
+| model/          | The real-number SystemVerilog model of the whole monitor              |
 | flow/           | Stock OpenROAD flow settings, constraints and timing script of the sequencer |
-| scripts/        | Synthesis script, netlist and sheet generators, and the generators of the README's results table and doc/cpu.md's CPU table |
-| benches/        | ngspice decks of the sign-off benches                                 |
+| scripts/        | Synthesis script, netlist and sheet generators, and the generators of the README's results table, doc/cpu.md's CPU table and the datasheet's plots |
+| benches/        | ngspice decks of the sign-off benches, and the SystemVerilog testbenches of the model and the sequencer |
 | apatite/        | Measurement, trim and bench scripts (numpy, scipy)                    |
 | tests/          | pytest tests, with their inputs in tests/cases, and the planted faults in tests/faults |
 | signoff/        | The two sign-off configurations, the locked limits and the open items |
-| doc/            | Review table, failures, CPU budget and recorded review runs           |
+| doc/            | Datasheet and its plots, review table, failures, CPU budget and recorded review runs |
 
 ## 5 Area
 

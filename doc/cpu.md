@@ -1,92 +1,63 @@
 # apatite-monitor CPU budget
 
-The plan counts the CI budget in simulated chop periods (apatite-monitor
-architecture, section 4). This page holds the cost measured at the five
-corners of the locked limits, with the input core extracted.
+The plan counts the CI budget in simulated chop periods (apatite-monitor architecture, section 4). This page holds the cost measured at the five corners of the locked limits, with the input core extracted, the model, the sequencer's benches and its flow included.
 
 ## 1 Measured cost of the sign-off run
 
-The table below was printed by `python3 scripts/cpu_table.py build/signoff/apatite/spec`
-from the run folders of `signoff run signoff/apatite.toml` on 2026-12-23 from
-14:29 UTC (sign-off run 4 of that day, extracted core, 8 cores, each ngspice
-run on one thread). Its CPU figure for each transient is ngspice's "Total
-analysis time" from the log, and its periods are the end time of the waveform
-over the 10 us chop period. That time is the analysis's elapsed time, so on a
-loaded machine it reads high: the same core bench read 8 to 38 s in the
-analysis line at 10 s of user time. The run as a whole took 208 minutes of
-user time, timed around the command, against 182 in the table.
+The table below was printed by `python3 scripts/cpu_table.py build/signoff/apatite/spec` from the run folders of CI run 5 (`.ci/run` on a clean clone of commit 6b22f9e on 2026-12-23, 8 cores, each ngspice run on one thread). Its CPU figure for each transient is ngspice's "Total analysis time" from the log, and its periods are the end time of the waveform over the 10 us chop period. That time is the analysis's elapsed time, so on a loaded machine it reads high. Each run also spends 5 to 20 s setting up the kit's models and solving its operating point, which the analysis time of the transient does not hold.
 
 | Bench | Runs | Periods a run | CPU-s a period | CPU-min |
 |-------|------|---------------|----------------|---------|
-| buf_sigma | 10 | | not printed | |
-| clkgen | 5 | | not printed | |
-| dc | 60 | 30 | 1.86 to 3.59 | 76.9 |
-| fb_taps | 5 | | not printed | |
-| filt_switch | 5 | | not printed | |
-| func | 5 | 42 | 2.59 to 3.46 | 10.7 |
-| noise | 5 | | not printed | |
-| stab | 15 | | not printed | |
-| stage1_sigma | 10 | | not printed | |
-| trim | 20 | 98 or 126 | 1.83 to 7.79 | 94.2 |
-| Total | | | | 181.8 |
+| dc    | 60   | 26            | 1.78 to 5.43   | 75.4    |
+| func  | 5    | 36            | 1.97 to 2.81   | 7.0     |
+| trim  | 20   | 84 or 108     | 1.98 to 7.85   | 88.2    |
+| Total |      |               |                | 170.6   |
 
-The decks of buf_sigma, clkgen, fb_taps, filt_switch, noise, stab, stage1_sigma call no rusage, so their CPU time is not in the total.
+The other benches call no rusage, so the table below gives the sum of their runs' wall times in the same run folders, from each run's command file to its log. Their runs shared the machine with seven others, so the figures are upper bounds on their CPU time.
 
-| Bench | What a run holds |
-|-------|------------------|
-| func  | three points at KELV 50 mV: 12 periods of settling from the first point's level, then 12 for each step, 2 read at each point; five corners |
-| dc    | 12 periods of settling at 0 mA, 4 read for the offset, then 12 after the step to 5.25 mA and 2 read; ten samples at each of tt, ff, sf and fs, and at 1.62 V, slow, -40 and 85 C |
-| trim  | trimmed row (126 periods): the fit at 0.5 and 4.5 mA (28), then the retest with the whole trimmed line of 7 points (98); held row (98 periods): the fit (28), then 5 points at the point's temperature (70); two of each at each of five corners |
-| stage1_sigma, buf_sigma | an operating point of 16 separately drawn amplifiers or buffers, two mismatch runs at each corner |
-| core (apatite_core.toml) | 3.76 periods of the core with its fold, clocks and sources, ten samples at each of five corners, about 8 CPU-s a run |
+| Bench | Runs | Sum of wall times (s) | What a run holds |
+|-------|------|-----------------------|------------------|
+| model | 5 | 963 | Block runs (amplifier, feedback network, filter and buffer at three levels, noise), the model in Icarus, and the whole circuit's transfer at five currents (60 periods) |
+| stab | 15 | 411 | One operating point and one AC sweep of four amplifiers and two buffer copies |
+| clkgen | 5 | 132 | Three periods of the clock generator at 0.2 ns steps |
+| model_codes | 5 | 121 | Amplifier and feedback block runs, then the model over all 128 codes |
+| stage1_sigma | 10 | 102 | Operating point of 16 separately drawn amplifiers |
+| filt_switch | 5 | 95 | Filter switch on-resistance and break-before-make |
+| buf_sigma | 10 | 67 | Operating point of 16 separately drawn buffers at three levels |
+| flow | 1 | 55 | The sequencer through the stock OpenROAD flow, and OpenSTA at the slow and fast corners |
+| noise | 5 | 20 | .noise of the closed-loop amplifier |
+| fb_taps | 5 | 15 | Feedback network at three codes |
+| logic | 1 | 3 | Sequencer testbench and reset test in Icarus |
 
-The held-line runs at -40 C cost 5.6 CPU-s a period in sign-off run 3, three
-times the rest. With the fold's level shift in place they cost 1.78 CPU-s a
-period at ss and -40 C (`signoff sim signoff/apatite.toml trim --corner ss
---at temp=-40 --at rshunt=10`, alone on the machine), like every other run.
-The cause was not isolated further. The highest figure of 7.79 in the table
-comes from the loaded machine.
+The whole CI run took 223 minutes of user time (740 % of one core) in 30.4 minutes.
 
-## 2 Five-corner budget
+## 2 Windows
 
-The table below is the budget for CI at five corners, with the model and the
-logic of the next piece of work estimated from the plan (apatite-monitor
-architecture, section 4) at 2 CPU-s a period. The measured rows are from
-sign-off run 4 and core run 2.
+The windows are set in chop periods in benches/harness.spice and the dc deck. Each first point starts with the filter pairs and VF at its level. The table gives the schedule of CI run C6. In run C5 the dc bench's first window settled 10 periods, 26 in all.
 
-| Part | Runs | CPU-min | Source |
-|------|------|---------|--------|
-| dc, func, trim | 85 | 182 | measured (analysis time), 208 user-min for the whole run |
-| stab, noise, sigma and block decks | 60 | about 20 | the difference between user time and the table |
-| Buffer fault, stab bench rerun at every corner | 15 | 2 | measured: 111 s of wall time |
-| Core configuration: DRC, LVS, extraction, 50 core runs, layout fault | 50 | 8.4 | measured: 77 s of wall time |
-| Model: block runs and one DC transfer at each corner | 5 | about 10 | estimate, 30 periods a run |
-| Logic bench, reset test and flow | 3 | about 15 | estimate from the plan |
-| Total | | about 240 | 30 minutes on 8 cores at full use |
+| Bench | Schedule in periods | Total |
+|-------|---------------------|-------|
+| dc    | 8 of settling, 2 read for the offset, 12 after the step to 5.25 mA, 2 read | 24 |
+| func  | 10 and 2 at the first point, 10 and 2 at each of two more | 36 |
+| trim, trimmed row | fit at 0.5 and 4.5 mA (24), then seven points of the trimmed line (84) | 108 |
+| trim, held row | fit (24), then five points at the point's temperature (60) | 84 |
+| model transfer | five points at code 59, KELV 0 V | 60 |
 
-The windows were not cut, and no corner or sample was dropped. The model and
-the logic will need about 25 CPU-min more than this run, which the current
-total leaves no room for within 30 minutes, so the next piece of work must
-bring the cost of a period down or run the model's transistor transfer in
-fewer periods.
+The windows were cut by count three times to hold the CI time, never by a corner or a sample. Sign-off run 1 on 2026-12-23, with 16 periods of settling from the operating point and 100 ns steps, took over 50 minutes, so the first windows were brought to 12 periods from a start at the point's level and the largest step to 200 ns. To make room for the model and the logic, every window then went from 12 to 10 periods and the offset read from 4 periods to 2. At 10 periods the dc bench's full-scale window missed ripple_lv at the slow corner (sign-off run 5), so it settles 12 again. A cut of every reading window to 8 periods (CI run 4) left 1 to 4 mV of each step at the slow corner, which the trim took for gain (reading_trimmed 0.3954 %FS, model_dc 0.0958 %FS), so they stay at 10. Only the dc bench's first window settles 8 periods. doc/failures.md keeps each change with its reason.
 
 ## 3 CI time
 
-`.ci/run` on a clean clone of commit 541bf52, with an empty HOME, took 29.1
-minutes (1744 s) of wall time and 214 minutes of user time on 8 cores, timed
-around the script (run C2 of doc/design_review.rst). It exited 0, with SIGNOFF
-OPEN for the monitor (spec 1528 s, faults 123 s) and SIGNOFF PASS for the core
-(spec 84 s), and printed the same figures as sign-off run 4. An earlier clean
-clone of commit d42e108, which ran the two configurations side by side, took
-45.6 minutes and 340 minutes of user time for the same figures, so CI runs
-them one after the other. CI is within its 30 minutes with under a minute to
-spare, so the model and the logic cannot be added without bringing the cost of
-a period down (section 2).
+The CI runs of 2026-12-23 on clean clones with an empty HOME are listed below, with the time of `.ci/run` as a whole.
 
-## 4 Windows
+| Run | Commit | Wall time | User time | Change |
+|-----|--------|-----------|-----------|--------|
+| C2 | 541bf52 | 29.1 min | 214 min | Five corners, drawn core, the two configurations one after the other |
+| C3 | 03d3f92 | 43.4 min | 297 min | Model, logic and flow added; the stab deck solved four operating points |
+| C4 | 99d89b5 | 29.0 min | 211 min | Stab deck in one AC sweep; reading windows of 8 periods (reverted) |
+| C5 | 6b22f9e | 30.4 min | 223 min | Reading windows of 10 periods; the feedback block run in one DC sweep |
+| C6 | 9cdc581 | 31.7 min | 226 min | dc bench's first window of 8 periods; a trim and a model run of about 8 CPU-min ran beside it |
+| C7 | 9dfdb5b | @@C7@@ | | One ngspice runner for the trim and model benches; nothing ran beside it but the model noise records at the lowest priority |
 
-The windows were cut by count once. Sign-off run 1 on 2026-12-23, with 16
-periods of settling from the operating point and 100 ns steps, took over 50
-minutes. The harness now starts the filter pairs and VF at the first point's
-level, so the first window settles 12 periods like every step, and the largest
-step is 200 ns. doc/failures.md keeps both changes with their reasons.
+The same work cost 38 % more CPU a period in run C3 than in sign-off run 5 an hour before it (dc 2.62 to 4.96 CPU-s a period against 1.79 to 4.39), while the only other work on the machine was four short ngspice runs, so the CI time on a given day can move by several minutes with the machine's own speed.
+
+.ci/run starts the core's configuration once the monitor reaches its planted faults. Each fault runs its benches on two cores, so the buffer fault's 15 stab runs would otherwise leave most cores idle for four minutes.

@@ -8,7 +8,7 @@ The shunt voltage between INP and KELV is amplified by G(k) = 17.2 (23.8/17.2)^(
 
     OUT = KELV + G(k) (I Rshunt + Vos) + ripple + noise
 
-with Vos the chopped input offset. Code 59 gives G = 20.00 and 200 mV/mA on a 10 ohm shunt. The step between codes is 0.256 %, so the trim reaches a 8.5 ohm shunt at code 122 or 123 and a 11.5 ohm shunt at code 4. The chopper runs on CLK. CH1 swaps the input and the feedback tap at the pair's gates inside the loop, and the output choppers demodulate at the cascode sources. Two pairs of capacitors integrate VA over alternate whole chop periods, and each pair drives VF for the next period while the other integrates, so OUT is updated once a period and the ripple at fchop and its odd harmonics is notched out.
+with Vos the chopped input offset. Code 59 gives G = 20.00 and 200 mV/mA on a 10 ohm shunt. The step between codes is 0.256 %, so the law reaches a 8.5 ohm shunt at code 122 or 123 and a 11.5 ohm shunt at code 4. On the transistors the trim chose 123 and 5 at every corner (section 5). The chopper runs on CLK. CH1 swaps the input and the feedback tap at the pair's gates inside the loop, and the output choppers demodulate at the cascode sources. Two pairs of capacitors integrate VA over alternate whole chop periods, and each pair drives VF for the next period while the other integrates, so OUT is updated once a period and the ripple at fchop and its odd harmonics is notched out.
 
 The block diagram is given below. Every arrow is a transistor-level connection.
 
@@ -59,11 +59,91 @@ The benches drive the macro as its users will. The input is a 10 ohm shunt (8.5 
 
 ## 4 Performance
 
-@@TABLE@@
+The table below holds every row of the specification and the project's block rows, printed by `python3 scripts/results_table.py --source signoff/apatite.toml build/signoff/apatite/spec/table.md` from the monitor's sign-off in CI run C6 (`.ci/run` on a clean clone of commit 9cdc581, 2026-12-23). "Worst" is the figure farthest toward the limit over every corner, temperature and sample that the row takes, and "Where" is where it fell. The tool writes "on the schematic" for any figure that holds a schematic block, so the Source column says what each figure comes from: the extracted input core with the other blocks as schematics, the schematic alone, the model, the RTL or the routed sequencer. The noise figure is an estimate from .noise, as section 5 says.
+
+| Row | Limit | Worst | Unit | Where | State | Source |
+|-----|-------|-------|------|-------|-------|--------|
+| function_tt | at most 0.5 | 0.0166 | %FS | tt | met on the schematic | extracted core, other blocks schematic |
+| function | at most 1.5 | 0.071 | %FS | sf | met on the schematic | extracted core, other blocks schematic |
+| supply_current | at most 180 | 104.64 | uA | tt | met on the schematic | extracted core, other blocks schematic |
+| offset | at least -100, at most 100 | -37.792 | uV | fs sample 5 | met on the schematic | extracted core, other blocks schematic |
+| offset_stretch | at least -20, at most 20 | -37.792 | uV | fs sample 5 | missed on the schematic (stretch) | extracted core, other blocks schematic |
+| ripple | at most 2 | 1.1311 | mVpp | ff sample 1 | met on the schematic | extracted core, other blocks schematic |
+| ripple_lv | at most 2 | 1.0323 | mVpp | ss temp=85 sample 6 | met on the schematic | extracted core, other blocks schematic |
+| lv_fullscale | at least 1 | 1.0481 | V | ss temp=-40 sample 8 | met on the schematic | extracted core, other blocks schematic |
+| lv_offset | at least -100, at most 100 | 55.303 | uV | ss temp=85 sample 7 | met on the schematic | extracted core, other blocks schematic |
+| lv_offset_stretch | at least -20, at most 20 | 55.303 | uV | ss temp=85 sample 7 | missed on the schematic (stretch) | extracted core, other blocks schematic |
+| noise | at most 50 | 37.86 | nV/rtHz | ff | met on the schematic | extracted core, other blocks schematic (.noise estimate) |
+| noise_stretch | at most 30 | 37.86 | nV/rtHz | ff | missed on the schematic (stretch) | extracted core, other blocks schematic (.noise estimate) |
+| reading_trimmed | at most 0.5 | 0.1616 | %FS | ss rshunt=11.5 temp=27 vdd=1.8 | met on the schematic | extracted core, other blocks schematic |
+| reading_held | at most 1.5 | 0.1834 | %FS | fs rshunt=10 temp=85 | met on the schematic | extracted core, other blocks schematic |
+| amp_stability | at least 45 | 86.305 | deg | ff temp=85 | met on the schematic | extracted core, other blocks schematic |
+| buffer_stability | at least 45 | 58.585 | deg | ff temp=85 | met on the schematic | schematic (buffer alone) |
+| model_dc | at most 0.2 | 0.0302 | %FS | ss | met on the schematic | model against the whole circuit, extracted core, other blocks schematic |
+| logic_bench | at most 0 | 0 |  | tt | met | RTL and kit cells in Icarus |
+| logic_bench_checks | at least 100 | 8105 |  | tt | met | RTL and kit cells in Icarus |
+| logic_reset | at most 0 | 0 |  | tt | met | RTL and kit cells in Icarus |
+| flow_violations | at most 0 | 0 |  | tt | met | routed sequencer, stock OpenROAD flow |
+| flow_setup_slack | at least 0 | 2997.7 | ns | tt | met | routed sequencer, stock OpenROAD flow |
+| flow_hold_slack | at least 0 | 0.2852 | ns | tt | met | routed sequencer, stock OpenROAD flow |
+| model_gain_law | at least -1, at most 1 | -0.0731 | % | fs | met on the schematic | model, from block runs of the schematic and the extracted core |
+| model_trim_dnl | at most 0.5 | 0.0054 | LSB | sf | met on the schematic | model, from block runs of the schematic and the extracted core |
+| fb_gain_law | at least -1, at most 1 | 0.055135 | % | ff | met on the schematic | schematic |
+| fb_tap_resistance | at most 10 | 8.9607 | kohm | ss | met on the schematic | schematic |
+| filt_switch_ron | at most 0.0333 | 0.015071 |  | ss | met on the schematic | schematic |
+| filt_break_before_make | at least 5 | 8.2572 | ns | ff | met on the schematic | schematic |
+| clkgen_delay_min | at least 15 | 18.17 | ns | ff | met on the schematic | schematic |
+| clkgen_delay_max | at most 40 | 35.26 | ns | ss | met on the schematic | schematic |
+| clkgen_nonoverlap_min | at least 2 | 2.91 | ns | ff | met on the schematic | schematic |
+| clkgen_nonoverlap_max | at most 5 | 4.04 | ns | ss | met on the schematic | schematic |
+| stage1_offset_sigma | at most 0.3 | 0.45741 | mV | sf sample 2 | missed on the schematic | extracted core, other blocks schematic |
+| buffer_offset_sigma | at most 0.3 | 0.52178 | mV | sf sample 2 | missed on the schematic | schematic |
+
+The drawn core's own sign-off in the same CI run (kind analog, extracted layout) is given below.
+
+| Row or check | Limit | Worst | Unit | Where |
+|--------------|-------|-------|------|-------|
+| drc | no violation | none | | KLayout deck and Magic's full rules |
+| lvs | match | 27 devices and 11 ports match | | |
+| core_charge_balance | -2 to 2 | 0.143 | fC | tt sample 10 (ten samples, typical corner) |
+| core_charge_balance_corners | -2 to 2 | 0.145 | fC | ff sample 10 (ten samples at each of tt, ss, ff, sf and fs) |
+| apatite_core.area_um2 | | 5996 | um2 | 47.25 um by 126.90 um |
+| apatite_core.wiring_fF | | 1126 | fF | |
+
+Rows marked "missed (stretch)" are stretch goals, which gate nothing. The two missed block rows are figures of the plan, not of the specification (section 10).
 
 ## 5 Typical curves
 
-@@CURVES@@
+The curves below were drawn by `python3 scripts/datasheet_plots.py SPEC doc/plots RUN` from the run folders and values.csv of CI run C6 (`.ci/run` on a clean clone of commit 9cdc581, 2026-12-23), and each names that run. Every one but the model's comes from the whole circuit or the amplifier with the input core extracted and the other blocks as schematics.
+
+The reading error of the trimmed line and of the held line is shown below at every corner and shunt that the reading rows take. Each point is read over two chop periods after ten periods of settling from its step.
+
+![Reading error](plots/reading_error.png)
+
+The code that the production trim chose at each corner and shunt is shown below against the code of the log law. Every corner chose 123 at 8.5 ohm, 59 at 10 ohm and 5 at 11.5 ohm.
+
+![Trim code against the shunt](plots/trim_code.png)
+
+The next plot shows VA and OUT over the last four chop periods of the dc bench at 5.25 mA, KELV 100 mV, tt, mismatch sample 1. VA carries the chopper ripple, and OUT steps once a period at each pair handover with a short glitch at each CLK edge.
+
+![OUT over four chop periods](plots/output_ripple.png)
+
+The noise estimate at each corner is shown below. It is .noise of the closed-loop amplifier with the choppers static, input-referred at fchop, times sqrt(pi^2/8), because ngspice has no periodic noise analysis.
+
+![Noise estimate](plots/noise.png)
+
+The chopped input offset of each of the ten mismatch samples is shown below at every condition of the offset rows.
+
+![Offset over the samples](plots/offset.png)
+
+The loop gain of the chopper amplifier in its driving and sampling states is shown below at every corner and temperature.
+
+![Loop gain and phase](plots/loop_gain.png)
+
+The model's closed-loop gain at every code against G(k) is shown below at each corner. It is made from block runs of the feedback network and the amplifier.
+
+![Model gain law](plots/model_gain_law.png)
+
 
 ## 6 Production trim
 
@@ -71,7 +151,7 @@ The trim forces 0.5 mA and 4.5 mA through the shunt at 27 C and 1.8 V with the d
 
 ## 7 Real-number model
 
-model/apatite_model.sv is a SystemVerilog model of the whole macro with real-valued ISHUNT, KELV and OUT, the sequencer's own RTL inside it, the chopper phases, the filter's break-before-make drivers, and two integrate-and-dump pairs that average the amplifier's output over their windows. Its parameters are read at time 0 from a file given by +params=FILE, which the model bench writes from block runs at the corner: the closed-loop gain of each of the 128 codes (the feedback network's fraction at every code and the loop gain found from the amplifier's own transfer), the chopped offset (the mean of the two static chopper states), the filter and buffer error at three levels of VF, the ripple at OUT, and the white-noise density from .noise. Without the file the model holds the design values. It uses no continuous-time construct, so it runs in Icarus Verilog and Verilator alike.
+model/apatite_model.sv is a SystemVerilog model of the whole macro with real-valued ISHUNT, KELV and OUT, the sequencer's own RTL inside it, the chopper phases, the filter's break-before-make drivers, and two integrate-and-dump pairs that average the amplifier's output over their windows. Its parameters are read at time 0 from a file given by +params=FILE, which the model bench writes from block runs at the corner: the closed-loop gain of each of the 128 codes (the feedback network's fraction at every code and the loop gain found from the amplifier's own transfer), the chopped offset (the mean of the two static chopper states), the filter and buffer error at three levels of VF, the ripple at OUT, and the white-noise density from .noise. Without the file the model holds the design values. It uses no continuous-time construct. It has been run in Icarus Verilog 13 only.
 
 | Parameter      | Block run                                                         |
 |----------------|-------------------------------------------------------------------|
@@ -81,7 +161,24 @@ model/apatite_model.sv is a SystemVerilog model of the whole macro with real-val
 | noise_density  | .noise of the closed-loop amplifier with the choppers static, at fchop, times sqrt(pi^2/8) |
 | chop_delay, chop_gap, bbm | Design values 25, 3 and 5 ns; the clkgen and filter rows of section 4 hold their ranges |
 
-@@MODEL@@
+The model bench (`python3 -m apatite.modelbench dc`, run by the sign-off tool at each corner) makes the block runs, runs the model in Icarus at code 59 and KELV 0 V at 0.25, 1, 2.5, 4 and 5 mA, and compares it with the whole circuit's transfer on transistors at the same points. The table below gives its figures in CI run C5, with the parameters that the block runs set. The model includes its seeded noise in these readings, about 0.01 %FS of the difference.
+
+| Corner | model_dc (%FS) | vos (uV) | ripple_pp (mV) | noise density (nV/rtHz) |
+|--------|----------------|----------|----------------|-------------------------|
+| tt     | 0.0128         | -4.78    | 0.60           | 32.85                   |
+| ss     | 0.0302         | +1.64    | 0.21           | 28.02                   |
+| ff     | 0.0123         | -9.19    | 0.98           | 37.86                   |
+| sf     | 0.0118         | +0.79    | 0.19           | 26.99                   |
+| fs     | 0.0170         | -1.48    | 0.53           | 27.62                   |
+
+The block runs hold no mismatch, so vos is the systematic offset of the static loop and the ripple that of the filter and buffer for a clean VA. The offset and ripple rows of section 4, with mismatch on the whole circuit, are the figures to design with.
+
+The model's own code sweep (`python3 -m apatite.modelbench codes`) reads its gain at every code from 0.25 and 5 mA. The largest gain error against G(k) over the 128 codes is -0.0208 % at the best corner and -0.0731 % at the worst, and no step between codes departs from the law's 0.256 % by more than 0.0054 LSB (CI run C5). doc/runs/model-codes.txt holds the table of all 128 gains at each corner (`make model-codes`). @@NOISE@@
+
+The model is compiled and run as below, with the parameter file from a model bench's run folder.
+
+    iverilog -g2012 -DSTEP=10.0 -DSEED=1 -DNOISE=1 -o model.vvp model/apatite_model.sv rtl/apatite_seq.sv benches/model_tb.sv
+    vvp -n model.vvp +mode=dc +params=model_params.txt
 
 ## 8 Sequencer
 
@@ -96,7 +193,7 @@ The sequencer (rtl/apatite_seq.sv) holds a two-bit Johnson counter. Bit 1 is clo
 
 RST_N low forces state 00 at once. The filter's drivers close a switch at least 5 ns after the one that it replaces has opened, and the chopper phases change 15 to 40 ns after the CLK edge.
 
-@@SEQ@@
+The sequencer's testbench (benches/seq_tb.sv) runs it inside the model and made 8105 checks with no failure in CI run C6: the state and each output in every half period, each integrating window against the chopper phases at both ends of the delay range, the non-overlap of the switches, a reset in the middle of every state and CLK stopped. The reset test found no unknown output bit on the RTL or on the synthesised kit cells. Through the kit's stock OpenROAD flow (flow/config.mk, sky130hd) the sequencer is 19 cells in a die of 29.90 um by 32.88 um, routed with no violation, with a worst setup slack of 2997.709 ns at the slow corner (ss_n40C_1v60) and a worst hold slack of 0.285 ns at the fast corner (ff_n40C_1v95), both with a 5 % derate.
 
 ## 9 Layout
 
@@ -106,4 +203,10 @@ The input core (apatite_core: CH1, the pair and its tail) is drawn in Magic from
 
 ## 10 Open items
 
-@@OPEN@@
+The items below stand in signoff/pending, each with its reason and best figure.
+
+- Stretch goals missed: offset within 20 uV (-37.8 uV worst at fs, 55.3 uV at 1.62 V, ss, 85 C) and noise at most 30 nV/rtHz (37.9 at ff, an estimate).
+- The plan's block figures missed: the unchopped stage-1 offset sigma (0.32 to 0.46 mV against 0.3 mV, after two sizings of the pair and mirror) and the buffer's offset sigma (0.28 to 0.52 mV against 0.3 mV). The offset rows that they feed are met with margin.
+- Figures of the plan that no row judges: the stage-1 gain (70 to 83 dB against 100 dB), the unchopped systematic offset (-16.3 uV at ff and 85 C against a 5 uV share) and the loop GBW (0.266 to 0.398 MHz against 0.3 to 0.5 MHz).
+- Only the input core is drawn. Every other block's figures come from its schematic.
+- When CLK stops, OUT keeps its last reading. A missing-clock mode is not built.
