@@ -259,7 +259,8 @@ below with the run that shows each.
    * - Model noise record
      - 100000 periods of the model at 2.5 mA, the density found from the
        record against the one put in
-     - @@M2@@
+     - the record gives back the density put in within 0.14 % at every
+       corner (run M2)
    * - Sequencer testbench
      - benches/seq_tb.sv around the model: H0 to H3 in every half period,
        switch windows against the chopper phases at the ends of the delay
@@ -359,9 +360,9 @@ Each state above names one of these runs. Every figure is from the schematic.
      - SIGNOFF FAIL in 33.4 minutes: ripple_lv 1.96 to 3.13 mVpp at the
        slow corner (doc/failures.md), so the dc bench's full-scale window
        settles 12 periods again
-   * - C3, C4, C5, C6
-     - ``.ci/run`` on clean clones of commits 03d3f92, 99d89b5, 6b22f9e and
-       9cdc581, with an empty HOME
+   * - C3 to C7
+     - ``.ci/run`` on clean clones of commits 03d3f92, 99d89b5, 6b22f9e,
+       9cdc581 and 9dfdb5b, with an empty HOME
      - exit 0 each; times in doc/cpu.md. C5 printed the figures named in
        section 1 and the new parts above; C6 those of the README and the
        datasheet
@@ -370,7 +371,8 @@ Each state above names one of these runs. Every figure is from the schematic.
      - the model's gain at every code at each corner
    * - M2
      - ``make model-noise``, recorded in doc/runs/model-noise.txt
-     - @@M2RUN@@
+     - density found over density put in 1.0014 at each of five corners;
+       the corners ran side by side at the lowest priority
    * - F1
      - ``make filter-tones``, recorded in doc/runs/filter-tones.txt
      - tones of 10 to 300 kHz through filter and buffer at tt

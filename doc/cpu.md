@@ -56,7 +56,7 @@ The CI runs of 2026-12-23 on clean clones with an empty HOME are listed below, w
 | C4 | 99d89b5 | 29.0 min | 211 min | Stab deck in one AC sweep; reading windows of 8 periods (reverted) |
 | C5 | 6b22f9e | 30.4 min | 223 min | Reading windows of 10 periods; the feedback block run in one DC sweep |
 | C6 | 9cdc581 | 31.7 min | 226 min | dc bench's first window of 8 periods; a trim and a model run of about 8 CPU-min ran beside it |
-| C7 | 9dfdb5b | @@C7@@ | | One ngspice runner for the trim and model benches; nothing ran beside it but the model noise records at the lowest priority |
+| C7 | 9dfdb5b | 27.8 min | 199 min | One ngspice runner for the trim and model benches; nothing ran beside it but the model noise records at the lowest priority |
 
 The same work cost 38 % more CPU a period in run C3 than in sign-off run 5 an hour before it (dc 2.62 to 4.96 CPU-s a period against 1.79 to 4.39), while the only other work on the machine was four short ngspice runs, so the CI time on a given day can move by several minutes with the machine's own speed.
 
